@@ -1,0 +1,42 @@
+# gimstimlib
+
+PYTHON := .venv/bin/python
+CELLS := tap_ring nwell_ring mirror_array sink_dac
+SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
+
+.PHONY: all setup layout netlists signoff test sizing clean
+
+all: signoff
+
+# Python environment
+setup: .venv/done
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Layouts
+layout: $(CELLS:%=build/gds/%.gds)
+build/gds/%.gds: $(SOURCES) | setup
+	$(PYTHON) -m gimstimlib.cells $* --out $@
+
+# Schematics
+netlists: $(CELLS:%=build/netlists/%.spice)
+build/netlists/%.spice: $(SOURCES) | setup
+	$(PYTHON) -m gimstimlib.netlists $* --out $@
+
+# Sign-off of everything just built
+signoff: layout netlists
+	signoff run signoff/stim_channel.toml
+
+# Tests
+test: netlists
+	$(PYTHON) -m pytest -q
+
+# Sizing study
+sizing: setup
+	$(PYTHON) -m gimstimlib.sizing
+
+clean:
+	rm -rf build

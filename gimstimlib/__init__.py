@@ -1,0 +1,1 @@
+"""Neural-stimulator output channel on SKY130."""

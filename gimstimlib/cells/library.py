@@ -1,0 +1,89 @@
+# Cells of the signoff library
+
+from gimstimlib.magic import Rect, Tcl
+from gimstimlib.magic.cell import Cell
+from gimstimlib.magic.devices import Device, gencell, probe
+from gimstimlib.cells.sink_dac import devices as sink_dac_devices
+from gimstimlib.cells.sink_dac import sink_dac
+from gimstimlib.primitives.mirror_array import mirror_array
+from gimstimlib.primitives.nwell_ring import nwell_ring
+from gimstimlib.primitives.tap_ring import MARGIN, tap_ring
+from gimstimlib.sizing import SIZES
+
+
+def device(transistor):
+    return Device(transistor.kind, transistor.w, transistor.l, transistor.nf)
+
+
+def label_pins(cell):
+    for port, net in enumerate(cell.pins, start=1):
+        layer, rect = cell.pins[net]
+        cell.tcl.label(net, layer, rect, port=port)
+
+
+def build_mirror_array(workdir, sizes=SIZES):
+    shapes = probe([device(sizes.unit)], workdir)
+    cell = mirror_array(sizes, shapes=shapes)
+    label_pins(cell)
+    return [cell]
+
+
+def build_tap_ring(workdir, sizes=SIZES):
+    """A ring sized to one device, the leg transistor of the bias."""
+    leg = device(sizes.leg)
+    shape = probe([leg], workdir)[leg]
+    tcl = Tcl("tap_ring")
+    tcl.add("box 0 0 0 0")
+    tcl.add(gencell(leg, "x1"))
+    outer = tap_ring(tcl, Rect(0, 0, shape.width, shape.height))
+
+    # Label the terminals on metal 1 of this cell
+    source, drain = shape.strips
+    for port, (net, rect) in enumerate([("d", drain), ("g", shape.gates[0]), ("s", source)], start=1):
+        tcl.paint("m1", rect)
+        tcl.label(net, "metal1", rect, port=port)
+    corner = Rect(outer.x1, outer.y1, outer.x1 + 0.5, outer.y1 + 0.5)
+    tcl.label("vss", "metal1", corner, port=4)
+    return [Cell(tcl, outer)]
+
+
+def build_nwell_ring(workdir, sizes=SIZES):
+    """A well and n+ ring sized to one device, a p-channel transistor of the bias leg."""
+    pmos = device(sizes.pmos)
+    shape = probe([pmos], workdir)[pmos]
+    tcl = Tcl("nwell_ring")
+    tcl.add("box 0 0 0 0")
+    tcl.add(gencell(pmos, "x1"))
+    content = Rect(0, 0, shape.width, shape.height)
+    well = nwell_ring(tcl, content)
+
+    # Label the terminals, the well on a metal 1 patch over the ring
+    source, drain = shape.strips
+    for port, (net, rect) in enumerate([("d", drain), ("g", shape.gates[0]), ("s", source)], start=1):
+        tcl.paint("m1", rect)
+        tcl.label(net, "metal1", rect, port=port)
+    ring_corner = content.grown(MARGIN)
+    patch = Rect(ring_corner.x1 - 0.5, ring_corner.y1 - 0.5, ring_corner.x1, ring_corner.y1)
+    tcl.contact("mcon", patch.grown(-0.165))
+    tcl.paint("m1", patch)
+    tcl.label("w", "metal1", patch, port=4)
+    return [Cell(tcl, well)]
+
+
+def build_sink_dac(workdir, sizes=SIZES):
+    shapes = probe(sink_dac_devices(sizes), workdir)
+    array = mirror_array(sizes, shapes=shapes)
+    cell = sink_dac(sizes, shapes, array)
+    for port, net in enumerate(PORTS["sink_dac"], start=1):
+        layer, rect = cell.pins[net]
+        cell.tcl.label(net, layer, rect, port=port)
+    return [array, cell]
+
+
+PORTS = {
+    "sink_dac": ["sink", "iref", "code5", "code4", "code3", "code2", "code1", "code0",
+                 "vdd5", "vdd18", "vss"],
+}
+
+BUILDERS = {"mirror_array": build_mirror_array, "tap_ring": build_tap_ring,
+            "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac}

@@ -1,0 +1,59 @@
+# Routing channel of horizontal tracks
+
+from gimstimlib.magic import Rect, hspan, vspan
+
+SPACE = 0.3
+PAD = 0.16
+RISER_WIDTH = 0.6
+
+
+class Channel:
+    """Horizontal metal 2 tracks, one per net, that device strips drop onto."""
+
+    def __init__(self, tcl, y0, tracks, space=SPACE):
+        self.tcl = tcl
+        self.y, self.width, self.spans = {}, {}, {}
+        cursor = y0 + space / 2
+        for net, width in tracks:
+            if net in self.y:
+                raise ValueError(f"two tracks for {net}")
+            self.y[net] = cursor + width / 2
+            self.width[net] = width
+            cursor += width + space
+        self.bottom = y0
+        self.top = cursor - space / 2
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def drop(self, net, strip):
+        """Run a metal 1 strip down to its track and join it there."""
+        y = self.y[net]
+        self.tcl.paint("m1", Rect(strip.x1, y - PAD, strip.x2, max(strip.y1 + 0.1, y + PAD)))
+        self.tcl.via_stack(strip.cx, y, "m1", "m2")
+        self.reach(net, strip.cx)
+
+    def join(self, net, x, layer):
+        """Join the track to a wire of another layer crossing it at x."""
+        y = self.y[net]
+        if layer == "m1":
+            self.tcl.via_stack(x, y, "m1", "m2")
+        else:
+            self.tcl.via_stack(x, y, "m2", layer)
+        self.reach(net, x)
+
+    def riser(self, net, x, y_end, width=RISER_WIDTH):
+        """Run a metal 3 riser from the track to y_end."""
+        self.join(net, x, "m3")
+        self.tcl.paint("m3", vspan(self.y[net], y_end, x, width))
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            self.tcl.paint("m2", hspan(low - 0.2, high + 0.2, self.y[net], self.width[net]))
+
+
+def jumper(pad, y_top, width=0.5):
+    """A narrow metal 1 link from a gate pad up to a bar, kept under 3 um wide."""
+    half = min(width, pad.width) / 2
+    return Rect(pad.cx - half, pad.y1, pad.cx + half, y_top)

@@ -1,0 +1,86 @@
+# Schematic netlists from jinja2 templates
+
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from gimstimlib.sizing import SIZES
+
+TEMPLATES = Path(__file__).parent
+
+
+@dataclass(frozen=True)
+class Unit:
+    drain: str
+    gate: str
+    device: object
+
+
+@dataclass(frozen=True)
+class Branch:
+    name: str
+    enable: str
+    output: str
+    switch: object
+    cascode: object
+
+
+def device(transistor):
+    """A kit transistor call: total width, length and fingers."""
+    return (f"sky130_fd_pr__{transistor.kind} w={transistor.total_w:g} "
+            f"l={transistor.l:g} nf={transistor.nf}")
+
+
+def array_units(sizes, gate):
+    units = []
+    for net, count in sizes.array_counts().items():
+        drain, unit_gate = ("vss", "vss") if net == "dummy" else (net, gate)
+        units += [Unit(drain, unit_gate, sizes.unit)] * count
+    return units
+
+
+def render(template, **context):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(template).render(device=device, **context)
+
+
+def sink_dac(sizes=SIZES):
+    branches = [Branch(str(bit), f"code{bit}", "sink", sizes.switch_of(bit), sizes.cascode_of(bit))
+                for bit in range(sizes.bits)]
+    branches.append(Branch("ref", "vdd18", "iref", sizes.switch, sizes.cascode))
+    return render("sink_dac.spice.j2", sizes=sizes, units=array_units(sizes, "iref"),
+                  branches=branches)
+
+
+def mirror_array(sizes=SIZES):
+    ports = [f"d{bit}" for bit in range(sizes.bits)] + ["dref", "vbias", "vss"]
+    return render("mirror_array.spice.j2", ports=ports, units=array_units(sizes, "vbias"))
+
+
+def tap_ring(sizes=SIZES):
+    return render("tap_ring.spice.j2", sizes=sizes)
+
+
+def nwell_ring(sizes=SIZES):
+    return render("nwell_ring.spice.j2", sizes=sizes)
+
+
+CELLS = {"sink_dac": sink_dac, "mirror_array": mirror_array, "tap_ring": tap_ring,
+         "nwell_ring": nwell_ring}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a cell's schematic netlist")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(CELLS[args.cell]())
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()

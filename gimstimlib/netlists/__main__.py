@@ -1,0 +1,5 @@
+# Schematic writer entry point
+
+from gimstimlib.netlists import main
+
+main()

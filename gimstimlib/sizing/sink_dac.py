@@ -1,0 +1,74 @@
+# Sink DAC sizes
+
+import math
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """A drawn transistor: width per finger, length and finger count, in um."""
+
+    kind: str
+    w: float
+    l: float
+    nf: int = 1
+
+    @property
+    def total_w(self):
+        return self.w * self.nf
+
+
+@dataclass(frozen=True)
+class SinkDacSizes:
+    """Every device size of the sink DAC; layout and schematic both read this."""
+
+    weights: tuple
+    unit_current: float
+    unit: Transistor
+    cascode: Transistor
+    switch: Transistor
+    diode: Transistor
+    leg: Transistor
+    pmos: Transistor
+    array_rows: int = 8
+    array_cols: int = 8
+    cascode_finger_max: float = 8.0
+    switch_finger_max: float = 6.0
+
+    @property
+    def bits(self):
+        return len(self.weights)
+
+    def array_counts(self):
+        """Units per drain net in the mirror array, dummies last."""
+        counts = {f"d{bit}": weight for bit, weight in enumerate(self.weights)}
+        counts["dref"] = 1
+        slots = (self.array_rows + 2) * (self.array_cols + 2)
+        counts["dummy"] = slots - sum(counts.values())
+        if sum(counts.values()) - counts["dummy"] > self.array_rows * self.array_cols:
+            raise ValueError("the weights do not fit the array")
+        return counts
+
+    def branch(self, device, bit, finger_max):
+        """The device of one bit: units in parallel, folded into fingers of at most finger_max um."""
+        total = device.total_w * self.weights[bit]
+        nf = max(1, math.ceil(total / finger_max - 1e-9))
+        return Transistor(device.kind, round(total / nf, 2), device.l, nf)
+
+    def cascode_of(self, bit):
+        return self.branch(self.cascode, bit, self.cascode_finger_max)
+
+    def switch_of(self, bit):
+        return self.branch(self.switch, bit, self.switch_finger_max)
+
+
+SIZES = SinkDacSizes(
+    weights=(1, 2, 4, 8, 16, 32),
+    unit_current=8e-6,
+    unit=Transistor("nfet_g5v0d10v5", 7.5, 5.0, 2),
+    cascode=Transistor("nfet_g5v0d10v5", 4.0, 1.0),
+    switch=Transistor("nfet_01v8", 1.5, 0.3),
+    diode=Transistor("nfet_g5v0d10v5", 0.5, 4.0),
+    leg=Transistor("nfet_g5v0d10v5", 3.75, 5.0),
+    pmos=Transistor("pfet_g5v0d10v5", 2.0, 4.0),
+)
