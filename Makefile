@@ -1,6 +1,7 @@
 # gimstimlib
 
 PYTHON := .venv/bin/python
+export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring mirror_array sink_dac
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
@@ -31,8 +32,10 @@ signoff: layout netlists
 	signoff run signoff/stim_channel.toml
 
 # Tests
+# Pytest exits 5 when it collects nothing, which must not pass
 test: netlists
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxs; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 # Sizing study
 sizing: setup

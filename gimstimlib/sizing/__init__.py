@@ -1,4 +1,4 @@
-"""Hand sizing as code: the chosen sizes and the study that derives them."""
+# Hand sizing as code
 
 from gimstimlib.sizing.sink_dac import SIZES, SinkDacSizes, Transistor
 

@@ -65,10 +65,10 @@ class SinkDacSizes:
 SIZES = SinkDacSizes(
     weights=(1, 2, 4, 8, 16, 32),
     unit_current=8e-6,
-    unit=Transistor("nfet_g5v0d10v5", 7.5, 5.0, 2),
+    unit=Transistor("nfet_g5v0d10v5", 5.0, 4.0, 2),
     cascode=Transistor("nfet_g5v0d10v5", 4.0, 1.0),
     switch=Transistor("nfet_01v8", 1.5, 0.3),
-    diode=Transistor("nfet_g5v0d10v5", 0.5, 4.0),
-    leg=Transistor("nfet_g5v0d10v5", 3.75, 5.0),
+    diode=Transistor("nfet_g5v0d10v5", 0.55, 4.0),
+    leg=Transistor("nfet_g5v0d10v5", 2.5, 4.0),
     pmos=Transistor("pfet_g5v0d10v5", 2.0, 4.0),
 )

@@ -1,0 +1,94 @@
+Design review table
+===================
+
+This table follows the findings of the design review of the channel plan and the cases of the second review of the plan. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Supply-step row judged through a 1 us average
+     - major
+     - A 100 mV step with a 10 ns edge on vdd5 at full scale moves the unfiltered current by 1.2 LSB to 1.9 LSB, while the averaged figure reads 0.03 LSB.
+     - The row figure is the unfiltered deviation, with 10 ns edges on vdd18 and 100 ns edges on vdd5. The 10 ns vdd5 case is printed as step_fast_lsb.
+     - Supply bench and its own check with an injected 8 uA step, not built yet (release:bench:supply).
+   * - 2
+     - Ripple figure read zero by construction
+     - major
+     - A 1 us boxcar has nulls at 1 MHz and its harmonics, so 1 LSB of ripple current at 1 MHz reads about 0.
+     - Single-bin Fourier amplitude over whole periods at 100 kHz, 1 MHz and 10 MHz.
+     - Supply bench and its own check with an ideal 8 uA, 1 MHz current beside the load, not built yet (release:bench:supply).
+   * - 3
+     - Reference current counted twice, cascode bias under-budgeted
+     - major
+     - At ff, 85 C, 5.5 V a reference hung from vdd5 reads 21 uA against 13 uA drawn.
+     - The reference comes from its own bench source and each source is counted once. The bias stack with its p-channel leg is budgeted at 6 uA.
+     - The sizing study (``make sizing``) measures the sink DAC's bias stack at all 22 corners. Its worst case is 4.31 uA at sf, -40 C, vdd5 at +10 %, and 4.20 uA at ff, 85 C, 5.5 V. The quiescent bench is not built yet (release:bench:quiescent).
+   * - 4
+     - Bench drivers at a fixed 1.8 V hid the vdd18 corners
+     - major
+     - At ss, 85 C, vdd18 = 1.62 V a fixed 1.8 V drive understates the code switch resistance by 22 %.
+     - Every bench drives the channel inputs through a pair of thin-oxide inverters on its own vdd18 rail.
+     - The DNL bench (benches/dnl.sp) drives every code bit this way at all 22 corners. The hbridge sf_cold_split run is not built yet (release:cell:hbridge).
+   * - 5
+     - The level_shifter_lag fault could not give a controlled lag
+     - major
+     - A latch near its flipping limit lags by microseconds only within about 0.1 % of that limit, so vdd18 at -10 % kills it and +10 % hides it.
+     - The planted fault slows the anodic shifter with a current-starved long-channel stage.
+     - Not built yet (release:fault:level_shifter_lag).
+   * - 6
+     - Sink headroom used up at ss, 85 C, and a grounded diode misses the cascode's body effect
+     - minor
+     - At ss, 85 C, vdd5 = 4.5 V and a 0.8 V sink node the plan's allowances left 0.01 V to 0.07 V.
+     - vcasc comes from a replica stack (diode xrd, replica switch xrs, unit-type device xrb) and the sizing study checks the headroom at ss, 85 C and ss, -40 C with both rails at -10 %.
+     - The sizing study leaves 0.228 V at ss, 85 C and 0.389 V at ss, -40 C for the MSB branch, with a mirror margin of at least 0.078 V at every corner. The compliance bench is not built yet (release:bench:compliance).
+   * - 7
+     - The open interphase lasted 102 us
+     - minor
+     - The default 1 us gaps before and after a 100 us interphase.
+     - The interphase is itself the gap.
+     - Icarus test of the sequencer, not built yet (release:rtl:sequencer_icarus).
+   * - 8
+     - The sink node might lose its name after extraction
+     - minor
+     - ext2spice may name the unpinned sink net after a subcell port.
+     - A text label on the sink net in the channel's top cell.
+     - In sink_dac the sink is a port and keeps its name. The channel top cell is not built yet (release:cell:stim_channel).
+
+Cases of the second review
+--------------------------
+
+Both cases held for the plan. Neither part is built, so each rule stands in the reason of its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Case
+     - Severity
+     - Failing case
+     - Rule
+     - Covered by
+   * - 9
+     - Amplitude not held for the pulse
+     - major
+     - A pulse starts at code 63 and the core writes 31 during the interphase. A sequencer that gates its live input then delivers 80.64 nC and 39.68 nC, and about 55 mV stays on 240 nF after 1 ms of shorting. Every bench holds the code constant, so no row sees it.
+     - The sequencer captures the code when it accepts start and uses that value in both phases. Its Icarus test changes the input in every state.
+     - Not built yet (release:rtl:sequencer, release:rtl:sequencer_icarus).
+   * - 10
+     - Residual rows pass without shorting
+     - major
+     - From a discharged load, 1 % mismatch leaves 3.4 mV on 240 nF and 4.1 mV on 100 nF, both under the 5 mV limit, so a dead top switch or a one-clock shorting window passes. Over many pulses the error builds up.
+     - The residual bench also starts shorting from a load preset to 100 mV and expects about a third to remain after 1 ms, as the load's RC of 0.89 ms (3.7 kOhm, 240 nF) predicts.
+     - Not built yet (release:bench:residual).

@@ -1,0 +1,7 @@
+# Sizing study entry point
+
+import sys
+
+from gimstimlib.sizing.study import main
+
+sys.exit(main())

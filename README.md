@@ -1,0 +1,46 @@
+# gimstimlib
+
+gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The plan is in the project's architecture document; the design review table is doc/design_review.rst.
+
+## Commands
+
+You need two commands on a fresh machine. Both create the Python environment in .venv first.
+
+| Command | What it does |
+|---|---|
+| `make` | Draws every layout and renders every schematic into build/, then runs `signoff run signoff/stim_channel.toml` |
+| `make test` | Runs the pytest suite in tests/ |
+
+`make sizing` prints the sizing study of the sink DAC. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+
+## Tools
+
+The project needs these tools on the PATH, with sky130A under `$PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off: DRC, LVS, extraction and every bench over the corners and mismatch of the locked specification |
+| Magic 8.3 | Device generators, layout assembly, extraction |
+| netgen | LVS, called by signoff |
+| KLayout | DRC deck, called by signoff |
+| ngspice 45 | Benches and the sizing study |
+| Python 3.11 | numpy, scipy, jinja2, spicelib and pytest, installed from PyPI by `make` |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row, cell and fault not built or not met yet with its reason.
+
+## Repository
+
+| Path | Content |
+|---|---|
+| gimstimlib/magic/ | Magic Tcl writer, device probing, routing channel |
+| gimstimlib/primitives/ | One generator per primitive: mirror_array, tap_ring, nwell_ring |
+| gimstimlib/cells/ | Cell assembly: sink_dac and the stand-alone primitive cells |
+| gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
+| gimstimlib/sizing/ | Sizes of the sink DAC and the study that derives them |
+| gimstimlib/checks/ | The project's own checks |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | stim_channel.toml, the locked specification and the pending list |
+| doc/ | Design review table |
+| tests/ | pytest suite, own inputs in tests/cases/, planted faults in tests/faults/ |
+
+Generated GDS, netlists, extraction output and waveforms stay in build/ and are never committed.
