@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring mirror_array sink_dac
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists signoff test sizing clean
+.PHONY: all setup layout netlists signoff test sizing mc clean
 
 all: signoff
 
@@ -36,6 +36,10 @@ signoff: layout netlists
 test: netlists
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+# Extended Monte Carlo of the DNL bench, outside CI
+mc: netlists
+	$(PYTHON) -m gimstimlib.mc
 
 # Sizing study
 sizing: setup

@@ -84,3 +84,10 @@ def figures(output):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def value(found, name):
+    """One figure of a run, or an error naming it."""
+    if name not in found:
+        raise RuntimeError(f"ngspice output lacks {name}")
+    return found[name]

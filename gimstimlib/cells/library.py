@@ -2,17 +2,13 @@
 
 from gimstimlib.magic import Rect, Tcl
 from gimstimlib.magic.cell import Cell
-from gimstimlib.magic.devices import Device, gencell, probe
+from gimstimlib.magic.devices import gencell, probe
 from gimstimlib.cells.sink_dac import devices as sink_dac_devices
 from gimstimlib.cells.sink_dac import sink_dac
 from gimstimlib.primitives.mirror_array import mirror_array
 from gimstimlib.primitives.nwell_ring import nwell_ring
 from gimstimlib.primitives.tap_ring import MARGIN, tap_ring
 from gimstimlib.sizing import SIZES
-
-
-def device(transistor):
-    return Device(transistor.kind, transistor.w, transistor.l, transistor.nf)
 
 
 def label_pins(cell):
@@ -22,48 +18,41 @@ def label_pins(cell):
 
 
 def build_mirror_array(workdir, sizes=SIZES):
-    shapes = probe([device(sizes.unit)], workdir)
+    shapes = probe([sizes.unit], workdir)
     cell = mirror_array(sizes, shapes=shapes)
     label_pins(cell)
     return [cell]
 
 
-def build_tap_ring(workdir, sizes=SIZES):
-    """A ring sized to one device, the leg transistor of the bias."""
-    leg = device(sizes.leg)
-    shape = probe([leg], workdir)[leg]
-    tcl = Tcl("tap_ring")
+def single_device(name, transistor, workdir):
+    """A cell holding one device with its drain, gate and source labelled as ports 1 to 3."""
+    shape = probe([transistor], workdir)[transistor]
+    tcl = Tcl(name)
     tcl.add("box 0 0 0 0")
-    tcl.add(gencell(leg, "x1"))
-    outer = tap_ring(tcl, Rect(0, 0, shape.width, shape.height))
-
-    # Label the terminals on metal 1 of this cell
+    tcl.add(gencell(transistor, "x1"))
     source, drain = shape.strips
     for port, (net, rect) in enumerate([("d", drain), ("g", shape.gates[0]), ("s", source)], start=1):
         tcl.paint("m1", rect)
         tcl.label(net, "metal1", rect, port=port)
-    corner = Rect(outer.x1, outer.y1, outer.x1 + 0.5, outer.y1 + 0.5)
-    tcl.label("vss", "metal1", corner, port=4)
+    return tcl, Rect(0, 0, shape.width, shape.height)
+
+
+def build_tap_ring(workdir, sizes=SIZES):
+    """A ring sized to one device, the leg transistor of the bias."""
+    tcl, content = single_device("tap_ring", sizes.leg, workdir)
+    outer = tap_ring(tcl, content)
+    tcl.label("vss", "metal1", Rect(outer.x1, outer.y1, outer.x1 + 0.5, outer.y1 + 0.5), port=4)
     return [Cell(tcl, outer)]
 
 
 def build_nwell_ring(workdir, sizes=SIZES):
     """A well and n+ ring sized to one device, a p-channel transistor of the bias leg."""
-    pmos = device(sizes.pmos)
-    shape = probe([pmos], workdir)[pmos]
-    tcl = Tcl("nwell_ring")
-    tcl.add("box 0 0 0 0")
-    tcl.add(gencell(pmos, "x1"))
-    content = Rect(0, 0, shape.width, shape.height)
+    tcl, content = single_device("nwell_ring", sizes.pmos, workdir)
     well = nwell_ring(tcl, content)
 
-    # Label the terminals, the well on a metal 1 patch over the ring
-    source, drain = shape.strips
-    for port, (net, rect) in enumerate([("d", drain), ("g", shape.gates[0]), ("s", source)], start=1):
-        tcl.paint("m1", rect)
-        tcl.label(net, "metal1", rect, port=port)
-    ring_corner = content.grown(MARGIN)
-    patch = Rect(ring_corner.x1 - 0.5, ring_corner.y1 - 0.5, ring_corner.x1, ring_corner.y1)
+    # Label the well on a metal 1 patch over the ring's corner
+    ring = content.grown(MARGIN)
+    patch = Rect(ring.x1 - 0.5, ring.y1 - 0.5, ring.x1, ring.y1)
     tcl.contact("mcon", patch.grown(-0.165))
     tcl.paint("m1", patch)
     tcl.label("w", "metal1", patch, port=4)

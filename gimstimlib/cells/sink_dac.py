@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from gimstimlib.magic import Rect, Tcl, hspan, vspan
 from gimstimlib.magic.cell import Cell
-from gimstimlib.magic.devices import Device, gencell
+from gimstimlib.magic.devices import gencell
 from gimstimlib.magic.route import Channel, jumper
 from gimstimlib.primitives.nwell_ring import nwell_ring
 from gimstimlib.primitives.tap_ring import tap_ring
@@ -30,11 +30,6 @@ class Slot:
     gate: str
     group: str
 
-    @property
-    def device(self):
-        t = self.transistor
-        return Device(t.kind, t.w, t.l, t.nf)
-
 
 def row_slots(sizes):
     """The row above the array: code switches, cascodes, replica stack and bias leg."""
@@ -54,8 +49,7 @@ def row_slots(sizes):
 
 
 def devices(sizes):
-    unit = sizes.unit
-    return [Device(unit.kind, unit.w, unit.l, unit.nf)] + [slot.device for slot in row_slots(sizes)]
+    return [sizes.unit] + [slot.transistor for slot in row_slots(sizes)]
 
 
 # Gates that leave the cell upwards; the others drop to their channel track
@@ -81,9 +75,9 @@ def sink_dac(sizes, shapes, array, name="sink_dac"):
     for index, slot in enumerate(slots):
         if index and slot.group != slots[index - 1].group:
             x += WELL_GAP if "pmos" in (slot.group, slots[index - 1].group) else GROUP_GAP
-        shape = shapes[slot.device]
+        shape = shapes[slot.transistor]
         tcl.add(f"box {x:g}um {row_y:g}um {x:g}um {row_y:g}um")
-        tcl.add(gencell(slot.device, slot.name))
+        tcl.add(gencell(slot.transistor, slot.name))
         placed.append((slot, shape.at(x, row_y)))
         x += shape.width + DEVICE_GAP
     row_right = x - DEVICE_GAP

@@ -189,7 +189,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Compare each code's current with unit current times code")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "checks" / "dac_model"))
-    parser.add_argument("--limit", type=float, default=LIMIT_LSB, help="in LSB")
     parser.add_argument("--currents", help="check this data file instead of simulating")
     parser.add_argument("--unit-ua", type=float, help="unit current for --currents, in uA")
     args = parser.parse_args(argv)
@@ -199,9 +198,9 @@ def main(argv=None):
     try:
         if args.currents:
             print(f"reading {args.currents}", flush=True)
-            result = check_file(args.currents, args.unit_ua * 1e-6, args.limit)
+            result = check_file(args.currents, args.unit_ua * 1e-6)
         else:
-            result, _ = run(args.workdir, args.limit)
+            result, _ = run(args.workdir)
     except (DataError, OSError, RuntimeError, ValueError, subprocess.SubprocessError) as error:
         print(f"dac_model: cannot decide: {error}", file=sys.stderr)
         print("FAIL")

@@ -17,25 +17,18 @@ MODEL = {
 }
 
 
-@dataclass(frozen=True)
-class Device:
-    """One transistor as Magic's generator draws it: fingers, gate contacts on top."""
+def model(transistor):
+    return MODEL[transistor.kind]
 
-    kind: str
-    w: float
-    l: float
-    nf: int = 1
 
-    @property
-    def model(self):
-        return MODEL[self.kind]
+def params(transistor):
+    """Generator parameters: width per finger, gate contacts on top only."""
+    return (f"w {transistor.w:g} l {transistor.l:g} nf {transistor.nf} m 1 guard 0 "
+            "topc 1 botc 0 full_metal 1")
 
-    def params(self):
-        return (f"w {self.w:g} l {self.l:g} nf {self.nf} m 1 guard 0 "
-                "topc 1 botc 0 full_metal 1")
 
-    def key(self):
-        return f"{self.kind}_w{self.w:g}_l{self.l:g}_nf{self.nf}"
+def key(transistor):
+    return f"{transistor.kind}_w{transistor.w:g}_l{transistor.l:g}_nf{transistor.nf}"
 
 
 @dataclass
@@ -53,8 +46,8 @@ class Shape:
                      [s.moved(x, y) for s in self.strips])
 
 
-def gencell(device, instance):
-    return f"magic::gencell sky130::{device.model} {instance} {device.params()}"
+def gencell(transistor, instance):
+    return f"magic::gencell sky130::{model(transistor)} {instance} {params(transistor)}"
 
 
 def mag_unit(text):
@@ -105,7 +98,7 @@ def probe(devices, workdir):
     workdir = Path(workdir)
     cache = workdir / "devices.json"
     known = json.loads(cache.read_text()) if cache.exists() else {}
-    missing = [d for d in devices if d.key() not in known]
+    missing = [d for d in devices if key(d) not in known]
     if missing:
         lines = ["cellname rename (UNNAMED) probe", "load probe", "snap internal"]
         for index, device in enumerate(missing):
@@ -126,14 +119,14 @@ def probe(devices, workdir):
             top = max(m.y2 for m in metal)
             gates = [m for m in metal if m.y2 == top and m.width > m.height]
             strips = [m for m in metal if m not in gates]
-            known[device.key()] = {
+            known[key(device)] = {
                 "width": box.width, "height": box.height,
                 "gates": [asdict(g) for g in gates], "strips": [asdict(s) for s in strips],
             }
         cache.write_text(json.dumps(known, indent=1, sort_keys=True))
     shapes = {}
     for device in devices:
-        entry = known[device.key()]
+        entry = known[key(device)]
         shapes[device] = Shape(entry["width"], entry["height"],
                                [Rect(**g) for g in entry["gates"]],
                                sorted((Rect(**s) for s in entry["strips"]), key=lambda r: r.x1))

@@ -4,7 +4,7 @@ import math
 
 from gimstimlib.magic import Rect, Tcl, hspan, rules, vspan
 from gimstimlib.magic.cell import Cell
-from gimstimlib.magic.devices import Device, gencell
+from gimstimlib.magic.devices import gencell
 from gimstimlib.magic.route import Channel, jumper
 from gimstimlib.primitives.tap_ring import tap_ring
 
@@ -74,7 +74,7 @@ def common_centroid(rows, cols, counts):
 
 def mirror_array(sizes, name="mirror_array", gate="vbias", workdir=None, shapes=None):
     """Unit devices in a common-centroid grid inside a ring of dummies and a tap ring."""
-    unit = Device(sizes.unit.kind, sizes.unit.w, sizes.unit.l, sizes.unit.nf)
+    unit = sizes.unit
     shape = shapes[unit]
     counts = {net: n for net, n in sizes.array_counts().items() if net != "dummy"}
     active = common_centroid(sizes.array_rows, sizes.array_cols, counts)

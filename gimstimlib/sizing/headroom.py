@@ -145,12 +145,6 @@ def deck(variants, corners, sink=SINK_VOLTAGE):
     return "\n".join(lines) + "\n"
 
 
-def require(found, name):
-    if name not in found:
-        raise RuntimeError(f"ngspice output lacks {name}")
-    return found[name]
-
-
 def points(found, variants, corners, sink=SINK_VOLTAGE):
     """Points per variant name, in corner order."""
     result = {}
@@ -158,12 +152,12 @@ def points(found, variants, corners, sink=SINK_VOLTAGE):
         result[name] = []
         for index, item in enumerate(corners):
             tag = f"k{index}_{name}"
-            bits = tuple(Bit(*(require(found, f"{tag}_b{bit}_{figure}")
+            bits = tuple(Bit(*(spice.value(found, f"{tag}_b{bit}_{figure}")
                                for figure in ("vds", "vdsat", "drop", "cvdsat")), sink)
                          for bit in range(sizes.bits))
-            result[name].append(Point(item, require(found, f"{tag}_isink"),
-                                      require(found, f"{tag}_ibias"),
-                                      require(found, f"{tag}_vcasc"), bits))
+            result[name].append(Point(item, spice.value(found, f"{tag}_isink"),
+                                      spice.value(found, f"{tag}_ibias"),
+                                      spice.value(found, f"{tag}_vcasc"), bits))
     return result
 
 

@@ -54,17 +54,14 @@ def label(unit):
     return f"{unit.total_w:g}/{unit.l:g}"
 
 
-def deck(candidates, samples, current, seed):
+def deck(candidates, samples, current):
     """One op of every pair: A diode-connected on the reference current, B on A's gate.
 
     B's drain follows A's gate through a bench VCVS, so both devices run at the same
     Vds and the pair difference is mismatch only. Every sample is its own pair of
     instances, because ngspice draws AGAUSS per instance while it reads the deck.
     """
-    # Seed AGAUSS in the deck, because the rndseed that run() sets does not reach
-    # the model parameters and every run would draw new samples
-    lines = ["* Unit pair Monte Carlo", spice.header("tt", mismatch=True).rstrip(),
-             f".option seed={seed}"]
+    lines = ["* Unit pair Monte Carlo", spice.header("tt", mismatch=True).rstrip()]
     for index, unit in enumerate(candidates):
         if unit.kind != KIND:
             raise ValueError(f"the mismatch figure is for {KIND}, not {unit.kind}")
@@ -96,17 +93,11 @@ def deck(candidates, samples, current, seed):
     return "\n".join(lines) + "\n"
 
 
-def require(found, name):
-    if name not in found:
-        raise RuntimeError(f"ngspice output lacks {name}")
-    return found[name]
-
-
 def summarize(found, candidates, samples):
     results = []
     for index, unit in enumerate(candidates):
         def column(name, count=samples):
-            return np.array([require(found, f"{name}_{index}_{sample}") for sample in range(count)])
+            return np.array([spice.value(found, f"{name}_{index}_{sample}") for sample in range(count)])
 
         ratio = column("ratio")
         operating = min(samples, OPERATING_SAMPLES)
@@ -126,7 +117,7 @@ def summarize(found, candidates, samples):
 
 
 def run(workdir, candidates=CANDIDATES, samples=100, current=SIZES.unit_current, seed=1):
-    output = spice.run(deck(candidates, samples, current, seed), workdir, name="matching", seed=seed)
+    output = spice.run(deck(candidates, samples, current), workdir, name="matching", seed=seed)
     return summarize(spice.figures(output), candidates, samples)
 
 

@@ -1,6 +1,6 @@
 # gimstimlib
 
-gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The plan is in the project's architecture document; the design review table is doc/design_review.rst.
+gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The design review table is doc/design_review.rst, and the sizing study is described in gimstimlib/sizing/README.md.
 
 ## Commands
 
@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout and renders every schematic into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC, and `make mc` runs the DNL bench on 200 mismatch samples at tt and 50 at each of four extreme corners, outside CI. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 

@@ -69,7 +69,7 @@ Sink headroom of the MSB branch at full scale, sink at 0.8 V:
 
 The combined models give the 5 V nfet a threshold mismatch term only. Its oxide and mobility mismatch lines are commented out in models_fet.spice, so sigma_u covers threshold mismatch alone.
 
-`spice.run()` writes `set rndseed` into .spiceinit, but that seed does not reach AGAUSS in the model parameters, and two runs of the same deck draw different samples. The Monte Carlo deck therefore carries `.option seed`, which does.
+The `set rndseed` line in .spiceinit does not reach AGAUSS in the model parameters, and two runs of the same deck drew different samples. `spice.run()` therefore also writes `.option seed` into every deck, which does.
 
 A 100-pair estimate of sigma_u scatters by about 7 % from draw to draw. Five blocks of 100 pairs of the 10/4 unit in one run gave 0.87 % to 1.14 %, and 0.97 % pooled, against 0.97 % from Pelgrom. The test compares 300 pairs with the hand figure for that reason.
 
