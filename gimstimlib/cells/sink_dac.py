@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from gimstimlib.magic import Rect, Tcl, hspan, vspan
+from gimstimlib.magic import Rect, Tcl, hspan, rules, vspan
 from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.devices import gencell
 from gimstimlib.magic.route import Channel, jumper
@@ -17,6 +17,7 @@ WELL_GAP = 3.5
 BAR = 0.4
 RISER_PITCH = 1.2
 PIN = 0.6
+TAP_WIDTH = rules.TAP_WIDTH
 
 
 @dataclass
@@ -139,11 +140,18 @@ def sink_dac(sizes, shapes, array, name="sink_dac"):
     well_content = Rect(min(s.strips[0].x1 for s in pmos) - 0.03, row_y,
                         max(s.strips[-1].x2 for s in pmos) + 0.03, row_y + max(s.height for s in pmos))
     nwell_ring(tcl, well_content)
+
+    # Tie the well ring to the p leg's source with li across the gap
     source = pmos[0].strips[0]
     tcl.paint("li", Rect(well_content.x1 - 1.1, source.cy - 0.25, source.x2, source.cy + 0.25))
     content = Rect(vss_left.x1 - 0.5, channel.bottom - 0.3, riser_x, bar_y + BAR)
     ring = tap_ring(tcl, content)
     top = ring.y2 + 1.5
+
+    # Tie the ring to the vss bus where the bus crosses it
+    for y in (ring.y1 + TAP_WIDTH / 2, ring.y2 - TAP_WIDTH / 2):
+        for offset in (-0.6, 0.0, 0.6):
+            tcl.via_stack(vss_left.cx + offset, y, "m1", "m3")
 
     # Run the pins out of the top edge
     pins = {}
