@@ -31,8 +31,7 @@ build/netlists/%.spice: $(SOURCES) | setup
 signoff: layout netlists
 	signoff run signoff/stim_channel.toml
 
-# Tests
-# Pytest exits 5 when it collects nothing, which must not pass
+# Tests. Pytest exits 5 when it collects nothing, which must not pass.
 test: netlists
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
