@@ -12,16 +12,26 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "stim_channel.limits.toml"
 
 
+def corners(limits=LIMITS):
+    """Process, temperature and parameters of every corner of the locked limits, in order."""
+    with open(limits, "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    if not entries:
+        raise KeyError(f"no corners in {limits}")
+    found = {}
+    for entry in entries:
+        params = {"vdd": float(entry["vdd"])}
+        params.update({key: float(value) for key, value in entry.get("params", {}).items()})
+        found[entry["name"]] = {"process": entry["process"], "temp": float(entry["temp"]), "params": params}
+    return found
+
+
 def corner(name, limits=LIMITS):
     """Process, temperature and parameters of one corner of the locked limits."""
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
-    for entry in corners:
-        if entry["name"] == name:
-            params = {"vdd": float(entry["vdd"])}
-            params.update({key: float(value) for key, value in entry.get("params", {}).items()})
-            return {"process": entry["process"], "temp": float(entry["temp"]), "params": params}
-    raise KeyError(f"no corner {name!r} in {limits}")
+    found = corners(limits)
+    if name not in found:
+        raise KeyError(f"no corner {name!r} in {limits}")
+    return found[name]
 
 
 def compose(deck, netlist, process="tt", temp=27.0, params=None, mismatch=False):

@@ -55,11 +55,10 @@ def summarise(figure, values, bound=(None, None)):
 
 
 def sample(corner, seed, netlist):
-    """One mismatch sample of the DNL bench at one corner."""
+    """One mismatch sample of the DNL bench at one corner; netlist is SPICE text or None."""
     setting = benches.corner(corner)
-    text = Path(netlist).read_text() if netlist else None
     found = benches.run_bench(DECK, "sink_dac", WORKDIR / f"{corner}_{seed}", mismatch=True,
-                              seed=seed, netlist=text, **setting)
+                              seed=seed, netlist=netlist, **setting)
     return benches.require(found, FIGURES)
 
 
@@ -75,9 +74,10 @@ def main(argv=None):
     plan += [(corner, FIRST_SEED + i) for corner in EXTREMES for i in range(args.corner_samples)]
     print(f"running {len(plan)} samples of {DECK.name} on {args.jobs} jobs")
     results = {}
+    netlist = Path(args.netlist).read_text() if args.netlist else None
 
     def job(item):
-        return item, sample(*item, args.netlist)
+        return item, sample(*item, netlist)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for done, (item, figures) in enumerate(pool.map(job, plan), start=1):

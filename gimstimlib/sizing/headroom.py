@@ -3,7 +3,7 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from gimstimlib import netlists, spice
+from gimstimlib import benches, netlists, spice
 from gimstimlib.sizing.sink_dac import Transistor
 from gimstimlib.sizing.targets import SINK_VOLTAGE
 
@@ -35,10 +35,10 @@ def corner(process, temp, vdd5_step=0.0, vdd18_step=0.0):
 NOMINAL = corner("tt", 27)
 SLOW_HOT = corner("ss", 85, -0.1, -0.1)
 SLOW_COLD = corner("ss", -40, -0.1, -0.1)
-CORNERS = ((NOMINAL,)
-           + tuple(corner(process, temp, step, step)
-                   for process in spice.PROCESSES for temp in (-40, 85) for step in (-0.1, 0.1))
-           + (corner("sf", -40, 0.1, -0.1),))
+
+# Take the corners of the locked specification, in its order
+CORNERS = tuple(Corner(item["process"], item["temp"], item["params"]["vdd5"], item["params"]["vdd"])
+                for item in benches.corners().values())
 
 
 @dataclass(frozen=True)
