@@ -112,9 +112,10 @@ def test_garbled_template_fails(monkeypatch):
 
 def test_corner_list():
     names = [item.name for item in headroom.CORNERS]
-    assert len(names) == len(set(names)) == 22
+    assert len(names) == len(set(names)) == 23
     assert "ff 85C vdd5 +10% vdd18 +10%" in names
     assert "sf -40C vdd5 +10% vdd18 -10%" in names
+    assert "fs -40C vdd5 +10% vdd18 -10%" in names
     assert headroom.SLOW_HOT.vdd5 == 4.5 and headroom.SLOW_HOT.vdd18 == 1.62
 
 

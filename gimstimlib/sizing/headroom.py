@@ -3,7 +3,8 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from gimstimlib import benches, netlists, spice
+from gimstimlib import netlists, spice
+from gimstimlib.sizing import corners as locked_corners
 from gimstimlib.sizing.sink_dac import Transistor
 from gimstimlib.sizing.targets import SINK_VOLTAGE
 
@@ -38,7 +39,7 @@ SLOW_COLD = corner("ss", -40, -0.1, -0.1)
 
 # Take the corners of the locked specification, in its order
 CORNERS = tuple(Corner(item["process"], item["temp"], item["params"]["vdd5"], item["params"]["vdd"])
-                for item in benches.corners().values())
+                for item in locked_corners.locked().values())
 
 
 @dataclass(frozen=True)

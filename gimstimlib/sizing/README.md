@@ -23,7 +23,7 @@ Run `.venv/bin/python -m gimstimlib.sizing` from the repository root. It makes s
 |---|---|---|
 | Unit pair Monte Carlo | 100 pairs of each candidate unit at 8 uA, tt_mm, `.option seed=1` | sigma_u, Vgs - Vth, gm/ID, Pelgrom estimate, chosen unit |
 | Replica diode sweep | Three copies of the rendered schematic with xrd W of 0.45, 0.55 and 0.65 um, tt | xrd width for a 0.1 V mirror margin |
-| Corners | The rendered schematic at the 22 corners of the locked limits, one run per process | Headroom table, full-scale current, bias current |
+| Corners | The rendered schematic at the 23 corners of the locked limits, one run per process | Headroom table, full-scale current, bias current |
 
 In every corner deck the code bits sit at the vdd18 level, the sink is held at 0.8 V, and iref comes from an 8 uA bench source. The bias current is the current into the DAC's vdd5 pin, which carries only the p-channel leg and the replica stack.
 
