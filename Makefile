@@ -22,8 +22,10 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(SOURCES) | setup
 	$(PYTHON) -m gimstimlib.cells $* --out $@
 
-# Schematics
-netlists: $(CELLS:%=build/netlists/%.spice)
+# Schematics, and the unit model that the DNL bench simulates beside the DAC
+netlists: $(CELLS:%=build/netlists/%.spice) build/netlists/unit_mirror.spice
+build/netlists/unit_mirror.spice: $(SOURCES) | setup
+	$(PYTHON) -m gimstimlib.checks.dac_model --write-unit $@
 build/netlists/%.spice: $(SOURCES) | setup
 	$(PYTHON) -m gimstimlib.netlists $* --out $@
 
@@ -36,9 +38,19 @@ test: netlists
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-# Extended Monte Carlo of the DNL bench, outside CI
-mc: netlists
-	$(PYTHON) -m gimstimlib.mc
+# Extended Monte Carlo of the DNL bench through signoff, outside CI. The
+# schematic is simulated unless you pass EXTRACTED=1.
+MC_TT_SAMPLES := 200
+MC_CORNER_SAMPLES := 50
+MC_CORNERS := ss_hot_low ff_cold_high sf_cold_split fs_cold_low
+MC_NETLIST := $(if $(EXTRACTED),,--schematic)
+mc: netlists $(if $(EXTRACTED),layout)
+	@echo "== make mc: dnl at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"
+	signoff sim signoff/stim_channel.toml dnl --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST)
+	@for corner in $(MC_CORNERS); do \
+	    echo "== make mc: dnl at $$corner, $(MC_CORNER_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
+	    signoff sim signoff/stim_channel.toml dnl --corner $$corner --samples $(MC_CORNER_SAMPLES) $(MC_NETLIST) || exit 1; \
+	done
 
 # Sizing study
 sizing: setup

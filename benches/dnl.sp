@@ -21,6 +21,15 @@ iref 0 iref 8u
 * at tt fell back to gmin stepping and the run took 16.4 s of CPU, not 4.5 s.
 .nodeset v(iref)=1.0
 
+* One unit with its own reference and bias, for the DAC model check. It
+* shares only the ideal supplies with the DAC, so its current does not
+* depend on the code.
+.include $ROOT/build/netlists/unit_mirror.spice
+xunit unitout unitref vdd5 vdd18 vss unit_mirror
+vunit unitout 0 1.5
+iunit 0 unitref 8u
+.nodeset v(unitref)=1.0
+
 * Code drivers, two inverters per bit on their own copy of the logic rail.
 * They use 0.5 um gates. With 0.15 um gates every op point at ff and sf,
 * -40 C, vdd18 1.98 V fell back to gmin stepping and a run took 27 s to
@@ -49,6 +58,7 @@ vbit0 bit0 0 0
 .control
 let code = vector(64)
 let current = vector(64)
+let unit = vector(64)
 
 * Step through every code
 let index = 0
@@ -61,6 +71,7 @@ while index < 64
   alter vbit0 dc = vlogic * (index - 2 * floor(index / 2))
   op
   let current[index] = -i(vout)
+  let unit[index] = -i(vunit)
   destroy all
   let index = index + 1
 end
@@ -79,9 +90,10 @@ print dnl_max dnl_min inl_max inl_min lsb_ua fs_ua
 
 * Write the currents for the DAC model check
 setscale current code
+setscale unit code
 set wr_singlescale
 set wr_vecnames
-wrdata dnl_currents.txt current
+wrdata dnl_currents.txt current unit
 
 * Report the CPU time of this ngspice process. ngspice substitutes $name
 * even inside quotes, and the sign-off tool cuts a line at " $ " as at a

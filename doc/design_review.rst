@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the channel plan and the cases of the second review of the plan. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
+This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, and the findings of the review of the bridge, sequencer and rule-check sections. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -33,13 +33,13 @@ Findings of the design review
      - major
      - At ff, 85 C, 5.5 V a reference hung from vdd5 reads 21 uA against 13 uA drawn.
      - The reference comes from its own bench source and each source is counted once. The bias stack with its p-channel leg is budgeted at 6 uA.
-     - The sizing study (``make sizing``) measures the sink DAC's bias stack at all 22 corners. Its worst case is 4.31 uA at sf, -40 C, vdd5 at +10 %, and 4.20 uA at ff, 85 C, 5.5 V. The quiescent bench is not built yet (release:bench:quiescent).
+     - The sizing study (``make sizing``) measures the sink DAC's bias stack at all 23 corners. Its worst case is 4.31 uA at sf, -40 C, vdd5 at +10 %, and 4.20 uA at ff, 85 C, 5.5 V. The quiescent bench is not built yet (release:bench:quiescent).
    * - 4
      - Bench drivers at a fixed 1.8 V hid the vdd18 corners
      - major
      - At ss, 85 C, vdd18 = 1.62 V a fixed 1.8 V drive understates the code switch resistance by 22 %.
      - Every bench drives the channel inputs through a pair of thin-oxide inverters on its own vdd18 rail.
-     - The DNL bench (benches/dnl.sp) drives every code bit this way at all 22 corners. The hbridge sf_cold_split run is not built yet (release:cell:hbridge).
+     - The DNL bench (benches/dnl.sp) drives every code bit this way at all 23 corners. The hbridge sf_cold_split run is not built yet (release:cell:hbridge).
    * - 5
      - The level_shifter_lag fault could not give a controlled lag
      - major
@@ -68,7 +68,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-Both cases held for the plan. Neither part is built, so each rule stands in the reason of its row in signoff/pending.
+Both cases held for the plan. Neither part is built, so each rule stands in the reason of its row in signoff/pending, which names them case 1 and case 2.
 
 .. list-table::
    :header-rows: 1
@@ -80,15 +80,59 @@ Both cases held for the plan. Neither part is built, so each rule stands in the 
      - Failing case
      - Rule
      - Covered by
-   * - 9
+   * - 1
      - Amplitude not held for the pulse
      - major
      - A pulse starts at code 63 and the core writes 31 during the interphase. A sequencer that gates its live input then delivers 80.64 nC and 39.68 nC, and about 55 mV stays on 240 nF after 1 ms of shorting. Every bench holds the code constant, so no row sees it.
      - The sequencer captures the code when it accepts start and uses that value in both phases. Its Icarus test changes the input in every state.
      - Not built yet (release:rtl:sequencer, release:rtl:sequencer_icarus).
-   * - 10
+   * - 2
      - Residual rows pass without shorting
      - major
      - From a discharged load, 1 % mismatch leaves 3.4 mV on 240 nF and 4.1 mV on 100 nF, both under the 5 mV limit, so a dead top switch or a one-clock shorting window passes. Over many pulses the error builds up.
      - The residual bench also starts shorting from a load preset to 100 mV and expects about a third to remain after 1 ms, as the load's RC of 0.89 ms (3.7 kOhm, 240 nF) predicts.
      - Not built yet (release:bench:residual).
+
+Review of the bridge, sequencer and rule-check sections
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9
+     - The level shifter's worst corner was the kit's easiest
+     - major
+     - In the kit's sections fs is the slow nfet with the fast pfet, so a shifter sized to a ratio of 3 at sf_cold_split has about 1.7 at fs with the same rails.
+     - The locked limits gain fs_cold_split (fs, -40 C, vdd18 1.62 V, vdd5 5.5 V). The ratio budget is 3 there and above 2 with vdd18 100 mV lower.
+     - The sink DAC's rows (DNL, DAC model) and the sizing study run at all 23 corners, fs_cold_split among them. The shifter is not built yet (release:primitive:level_shifter, release:sizing:output_stage).
+   * - 10
+     - The guard-ring rule would fail on the clean layout
+     - major
+     - The replica unit xrb and the leg xln have their gates on the bias net but sit outside the array's ring.
+     - The rule requires the ring around each instance of the mirror_array cell, and the shield figure leaves named gate hook-ups out.
+     - Not built yet (release:check:layout_rules).
+   * - 11
+     - A reset in mid-pulse left unbalanced charge on the electrodes
+     - major
+     - A reset at the end of a full-scale cathodic phase leaves 0.336 V on 240 nF, and four later pulses to get under 5 mV.
+     - Reset clears the code and every enable at once, and after the release the sequencer runs a gap, a full shorting window and a gap before idle.
+     - Not built yet (release:rtl:sequencer, release:rtl:sequencer_icarus).
+   * - 12
+     - The skew budget bounded on-delay less off-delay
+     - minor
+     - The code falls on the same edge as the enables, so the bridge's off-delay does not end the phase.
+     - The budget is the difference of the two paths' on-delays, at most 20 ns.
+     - Not built yet (release:cell:hbridge).
+   * - 13
+     - The CI budget left out the fault runs
+     - minor
+     - msb_short_unit and level_shifter_lag re-simulate a row at every corner.
+     - The budget counts them, and each closing note gives the CI time on 2 cores.
+     - The CI time on 2 cores is measured by .ci/run, which prints it.
