@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 
 from gimstimlib.sizing import SIZES
+from gimstimlib.sizing.hbridge import BRIDGE_SIZES
 
 TEMPLATES = Path(__file__).parent
 
@@ -16,6 +17,15 @@ class Unit:
     drain: str
     gate: str
     device: object
+
+
+@dataclass(frozen=True)
+class Shifter:
+    """One level shifter of the bridge: its enable, instance prefix and nets."""
+
+    enable: str
+    prefix: str
+    nets: dict
 
 
 @dataclass(frozen=True)
@@ -68,8 +78,37 @@ def nwell_ring(sizes=SIZES):
     return render("nwell_ring.spice.j2", sizes=sizes)
 
 
+def shifter_nets(enable, out, inverting, prefix=""):
+    """Nets of one shifter; an inverting one drives its output inverter from the latch node that follows the input."""
+    nets = {"in": enable, "inb": f"{prefix}inb", "latch": f"{prefix}latch",
+            "latchb": f"{prefix}latchb", "out": out}
+    nets["drive"] = nets["latch"] if inverting else nets["latchb"]
+    return nets
+
+
+def bridge_shifters():
+    """The four shifters of the bridge. A top switch is a pfet, so its gate is the inverse of its enable."""
+    return [Shifter(enable, f"{enable}_", shifter_nets(enable, f"gate_{enable}", enable.startswith("top"),
+                                                        f"{enable}_"))
+            for enable in ("top_e1", "top_e2", "bot_e1", "bot_e2")]
+
+
+def level_shifter(sizes=BRIDGE_SIZES, name="level_shifter", inverting=False):
+    return render("level_shifter.spice.j2", sizes=sizes, name=name, prefix="",
+                  nets=shifter_nets("in", "out", inverting))
+
+
+def switch_quad(sizes=BRIDGE_SIZES):
+    return render("switch_quad.spice.j2", sizes=sizes)
+
+
+def hbridge(sizes=BRIDGE_SIZES):
+    return render("hbridge.spice.j2", sizes=sizes, shifters=bridge_shifters())
+
+
 CELLS = {"sink_dac": sink_dac, "mirror_array": mirror_array, "tap_ring": tap_ring,
-         "nwell_ring": nwell_ring}
+         "nwell_ring": nwell_ring, "level_shifter": level_shifter, "switch_quad": switch_quad,
+         "hbridge": hbridge}
 
 
 def main():

@@ -1,0 +1,40 @@
+# H-bridge sizes
+
+from dataclasses import dataclass
+
+from gimstimlib.sizing.sink_dac import Transistor
+
+
+@dataclass(frozen=True)
+class ShifterSizes:
+    """One 1.8-to-5 V level shifter with its 5 V output inverter."""
+
+    input_n: Transistor
+    input_p: Transistor
+    pull_down: Transistor
+    pull_up: Transistor
+    output_n: Transistor
+    output_p: Transistor
+
+
+@dataclass(frozen=True)
+class BridgeSizes:
+    """Every device size of the H-bridge; layout and schematic both read this."""
+
+    top: Transistor
+    bottom: Transistor
+    shifter: ShifterSizes
+
+
+BRIDGE_SIZES = BridgeSizes(
+    top=Transistor("pfet_g5v0d10v5", 10.0, 0.5, 10),
+    bottom=Transistor("nfet_g5v0d10v5", 5.0, 0.5, 8),
+    shifter=ShifterSizes(
+        input_n=Transistor("nfet_01v8", 1.0, 0.15),
+        input_p=Transistor("pfet_01v8", 2.0, 0.15),
+        pull_down=Transistor("nfet_g5v0d10v5", 5.0, 0.5),
+        pull_up=Transistor("pfet_g5v0d10v5", 0.42, 2.0),
+        output_n=Transistor("nfet_g5v0d10v5", 5.0, 0.5),
+        output_p=Transistor("pfet_g5v0d10v5", 5.0, 0.5, 2),
+    ),
+)
