@@ -98,3 +98,26 @@ def test_mag_unit_reads_the_scale():
 def test_inverted_rectangle_fails():
     with pytest.raises(ValueError):
         Rect(1, 0, 0, 1)
+
+
+def test_lift_runs_a_jumper_from_the_pad_to_its_track():
+    tcl = Tcl("t")
+    channel = Channel(tcl, 5.0, [("a", 0.4)])
+    pad = Rect(1.0, 3.0, 1.46, 3.23)
+    channel.lift("a", pad)
+    assert channel.spans["a"] == (pytest.approx(1.23), pytest.approx(1.23))
+    assert "box 1um 3um 1.46um 5.51um" in tcl.lines
+    assert tcl.lines[tcl.lines.index("box 1um 3um 1.46um 5.51um") + 1] == "paint m1"
+    via = tcl.lines.index("paint via1") - 1
+    assert tcl.lines[via] == "box 1.1um 5.22um 1.36um 5.48um"
+
+
+def test_tie_contacts_the_strip_and_drops_to_the_track():
+    tcl = Tcl("t")
+    channel = Channel(tcl, 0.0, [("vss", 1.0)])
+    strip = Rect(0.0, 2.0, 5.0, 2.5)
+    channel.tie("vss", 2.0, strip)
+    assert channel.spans["vss"] == (2.0, 2.0)
+    contact = tcl.lines.index("paint mcon") - 1
+    assert tcl.lines[contact] == "box 1.915um 2.165um 2.085um 2.335um"
+    assert "box 1.855um 0.49um 2.145um 2.205um" in tcl.lines

@@ -1,6 +1,6 @@
 # Routing channel of horizontal tracks
 
-from gimstimlib.magic import Rect, hspan, vspan
+from gimstimlib.magic import Rect, hspan, rules, vspan
 
 SPACE = 0.3
 PAD = 0.16
@@ -33,6 +33,20 @@ class Channel:
         self.tcl.paint("m1", Rect(strip.x1, y - PAD, strip.x2, max(strip.y1 + 0.1, y + PAD)))
         self.tcl.via_stack(strip.cx, y, "m1", "m2")
         self.reach(net, strip.cx)
+
+    def lift(self, net, pad, width=0.5):
+        """Run a metal 1 jumper up from a gate pad below the channel to its track and join it there."""
+        y = self.y[net]
+        self.tcl.paint("m1", jumper(pad, y + PAD, width))
+        self.tcl.via_stack(pad.cx, y, "m1", "m2")
+        self.reach(net, pad.cx)
+
+    def tie(self, net, x, strip):
+        """Join an li tap strip above the channel to a track with a contact at x and a drop."""
+        half = rules.CONTACT_SIZE["mcon"] / 2 + rules.ENCLOSURE["mcon"][1]
+        pad = Rect(x - half, strip.cy - half, x + half, strip.cy + half)
+        self.tcl.contact("mcon", pad.grown(-rules.ENCLOSURE["mcon"][1]))
+        self.drop(net, pad)
 
     def join(self, net, x, layer):
         """Join the track to a wire of another layer crossing it at x."""

@@ -44,3 +44,6 @@ SPACE = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 # Substrate tap ring
 TAP_WIDTH = 0.5
 TAP_CONTACT_INSET = 0.165
+
+# A 5 V n-well keeps 2.0 um from any other n-well (nwell.8 in Magic's sky130A tech file)
+HV_WELL_SPACE = 2.0
