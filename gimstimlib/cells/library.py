@@ -5,10 +5,13 @@ from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.devices import gencell, probe
 from gimstimlib.cells.sink_dac import devices as sink_dac_devices
 from gimstimlib.cells.sink_dac import sink_dac
+from gimstimlib.primitives.level_shifter import devices as shifter_devices
+from gimstimlib.primitives.level_shifter import level_shifter
 from gimstimlib.primitives.mirror_array import mirror_array
 from gimstimlib.primitives.nwell_ring import nwell_ring
 from gimstimlib.primitives.tap_ring import MARGIN, tap_ring
 from gimstimlib.sizing import SIZES
+from gimstimlib.sizing.hbridge import BRIDGE_SIZES
 
 
 def label_pins(cell):
@@ -59,20 +62,33 @@ def build_nwell_ring(workdir, sizes=SIZES):
     return [Cell(tcl, well)]
 
 
+def label_ports(cell, ports):
+    for port, net in enumerate(ports, start=1):
+        layer, rect = cell.pins[net]
+        cell.tcl.label(net, layer, rect, port=port)
+
+
 def build_sink_dac(workdir, sizes=SIZES):
     shapes = probe(sink_dac_devices(sizes), workdir)
     array = mirror_array(sizes, shapes=shapes)
     cell = sink_dac(sizes, shapes, array)
-    for port, net in enumerate(PORTS["sink_dac"], start=1):
-        layer, rect = cell.pins[net]
-        cell.tcl.label(net, layer, rect, port=port)
+    label_ports(cell, PORTS["sink_dac"])
     return [array, cell]
+
+
+def build_level_shifter(workdir, sizes=BRIDGE_SIZES, name="level_shifter", inverting=False):
+    shapes = probe(shifter_devices(sizes.shifter), workdir)
+    cell = level_shifter(sizes.shifter, shapes, name=name, inverting=inverting)
+    label_ports(cell, PORTS["level_shifter"])
+    return [cell]
 
 
 PORTS = {
     "sink_dac": ["sink", "iref", "code5", "code4", "code3", "code2", "code1", "code0",
                  "vdd5", "vdd18", "vss"],
+    "level_shifter": ["in", "out", "vdd5", "vdd18", "vss"],
 }
 
 BUILDERS = {"mirror_array": build_mirror_array, "tap_ring": build_tap_ring,
-            "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac}
+            "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac,
+            "level_shifter": build_level_shifter}
