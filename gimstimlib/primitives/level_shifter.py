@@ -23,8 +23,8 @@ WELL_ENCLOSURE = 0.4
 # The generator's own well encloses 5 V diffusion by only 0.18 um, short of the
 # 0.33 um rule, so the drawn well reaches this far past the p-channel row.
 WELL_MARGIN = 0.2
-LV_WELL_ENCLOSURE = 0.25
-LV_WELL_TIE = 0.9
+THIN_WELL_ENCLOSURE = 0.25
+THIN_WELL_TIE = 0.9
 SPINE = 0.6
 SPINE_PITCH = 1.2
 PIN = 0.6
@@ -133,24 +133,24 @@ def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
     tap_y = bottom.top + CHANNEL_GAP
     thin_y = tap_y + TAP_STRIP + TAP_GAP
     thin_n, thin_p = (shapes[slot.transistor] for slot in thin)
-    n_x = SIDE + 3 * TAP_INSET
-    p_x = n_x + thin_n.width + THIN_GAP
-    placed_thin = place(tcl, thin, shapes, (n_x, p_x), thin_y)
+    nfet_x = SIDE + 3 * TAP_INSET
+    pfet_x = nfet_x + thin_n.width + THIN_GAP
+    placed_thin = place(tcl, thin, shapes, (nfet_x, pfet_x), thin_y)
     drop_strips(bottom, placed_thin)
     thin_top = thin_y + max(thin_n.height, thin_p.height)
 
     # Tap the thin n-channel device's substrate to vss
-    p_strip = Rect(n_x - 3 * TAP_INSET, tap_y, n_x + thin_n.width + TAP_INSET, tap_y + TAP_STRIP)
+    p_strip = Rect(nfet_x - 3 * TAP_INSET, tap_y, nfet_x + thin_n.width + TAP_INSET, tap_y + TAP_STRIP)
     tap_strip(tcl, p_strip, "psd", "psc")
-    bottom.tie("vss", n_x - 1.5 * TAP_INSET, p_strip)
+    bottom.tie("vss", nfet_x - 1.5 * TAP_INSET, p_strip)
 
     # Give the thin p-channel device its own well, tied to vdd18. The 5 V well is
     # two rows higher, far beyond the 2.0 um of nwell.8.
-    lv_well = Rect(p_x, tap_y - LV_WELL_ENCLOSURE, p_x + thin_p.width + LV_WELL_TIE, thin_top)
-    n_strip = Rect(p_x + LV_WELL_ENCLOSURE, tap_y, lv_well.x2 - LV_WELL_ENCLOSURE, tap_y + TAP_STRIP)
+    thin_well = Rect(pfet_x, tap_y - THIN_WELL_ENCLOSURE, pfet_x + thin_p.width + THIN_WELL_TIE, thin_top)
+    n_strip = Rect(pfet_x + THIN_WELL_ENCLOSURE, tap_y, thin_well.x2 - THIN_WELL_ENCLOSURE, tap_y + TAP_STRIP)
     tap_strip(tcl, n_strip, "nsd", "nsc")
-    tcl.paint("nwell", lv_well)
-    bottom.tie("vdd18", p_x + thin_p.width + LV_WELL_TIE / 2, n_strip)
+    tcl.paint("nwell", thin_well)
+    bottom.tie("vdd18", pfet_x + thin_p.width + THIN_WELL_TIE / 2, n_strip)
 
     # Draw the 5 V n-channel row over the vss channel. Gate jumpers come up from
     # below and strips drop from above, so the gate nets take the lowest tracks.
@@ -200,14 +200,14 @@ def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
     spine_x = {}
     for index, net in enumerate(SPINES):
         x = snap(width / 2 + (index - (len(SPINES) - 1) / 2) * SPINE_PITCH)
-        ys = []
+        levels = []
         for channel in channels:
             if net in channel.y:
                 channel.join(net, x, "m3")
-                ys.append(channel.y[net])
+                levels.append(channel.y[net])
         if net in ends:
-            ys.append(ends[net])
-        low, high = max(min(ys) - PIN / 2, 0.0), min(max(ys) + PIN / 2, height)
+            levels.append(ends[net])
+        low, high = max(min(levels) - PIN / 2, 0.0), min(max(levels) + PIN / 2, height)
         tcl.paint("m3", vspan(low, high, x, SPINE))
         spine_x[net] = x
     for channel in channels:
