@@ -165,16 +165,17 @@ def report(sizes, units, diode_points, points, samples, seed):
            for point in points])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gimstimlib.sizing",
-                                     description="Size the sink DAC and check the committed sizes")
+def options(prog, description):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--workdir", default=str(WORKDIR))
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=1)
-    args = parser.parse_args(argv)
+    return parser
 
-    # Simulate and report
+
+def study(args):
+    """Simulate, report and judge the committed SIZES; 0 if every check passes."""
     start = cpu_seconds()
     units, diode_points, points = run(SIZES, args.workdir, args.samples, args.seed, args.jobs)
     report(SIZES, units, diode_points, points, args.samples, args.seed)
@@ -191,6 +192,11 @@ def main(argv=None):
         return 0
     print("The committed SIZES do not meet the targets.")
     return 1
+
+
+def main(argv=None):
+    return study(options("python -m gimstimlib.sizing.study",
+                         "Size the sink DAC and check the committed sizes").parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout and renders every schematic into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC. `make mc` runs the DNL bench through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL bench through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 
@@ -36,7 +36,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/primitives/ | One generator per primitive: mirror_array, tap_ring, nwell_ring |
 | gimstimlib/cells/ | Cell assembly: sink_dac and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
-| gimstimlib/sizing/ | Sizes of the sink DAC and the study that derives them |
+| gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
 | gimstimlib/checks/ | The project's own checks. The DAC model check runs as the DNL bench's post script |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |

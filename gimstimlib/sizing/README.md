@@ -1,8 +1,14 @@
-# Sink DAC sizing
+# Sizing
 
-This folder holds the sizes of the cascoded 6-bit sink DAC (`SIZES` in sink_dac.py) and the study that derives and checks them. The schematic writer and the layout generator both read `SIZES`, so a change here moves schematic and layout together.
+This folder holds the sizes of the cascoded 6-bit sink DAC (`SIZES` in sink_dac.py) and of the output stage (`BRIDGE_SIZES` in hbridge.py), and the study that derives and checks them. The schematic writer and the layout generator both read these sizes, so a change here moves schematic and layout together.
 
-## Design
+## Running the study
+
+Run `make sizing`, or `.venv/bin/python -m gimstimlib.sizing` from the repository root. It runs the sink DAC study first and the output stage second, each in build/work/sizing/, and each ends with a check table of its committed sizes and the ngspice CPU time it used. The exit status is 0 only if every check of both parts passes. You can pass `--part dac` or `--part output` to run one part, and `--jobs 2` to run two decks at a time.
+
+## Sink DAC
+
+### Design
 
 Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a thin-oxide code switch (nfet_01v8) above the mirror drain, and a cascode (nfet_g5v0d10v5, gate vcasc) to the sink. The reference branch is the same stack with its switch held on and its cascode drain on iref. A replica stack (diode xrd, switch xrs, unit xrb in triode) sets vcasc. It is fed from a p-channel mirror whose current the leg xln copies from iref.
 
@@ -15,9 +21,9 @@ Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a th
 | leg (xln) | nfet_g5v0d10v5 | 2.5 | 4.0 | 1 | a quarter of a unit, 2 uA |
 | pmos (xlp, xlm) | pfet_g5v0d10v5 | 2.0 | 4.0 | 1 | 1:1 mirror |
 
-## Running the study
+### Steps
 
-Run `.venv/bin/python -m gimstimlib.sizing` from the repository root. It makes seven ngspice runs in build/work/sizing/, prints the tables below, and ends with a check table of the committed sizes. The exit status is 0 only if every check passes. The study takes about 17 s of ngspice CPU time. You can pass `--jobs 2` to run two decks at a time.
+The sink DAC part makes seven ngspice runs and prints the tables below. It takes about 17 s of ngspice CPU time.
 
 | Step | Deck | Result |
 |---|---|---|
@@ -27,13 +33,13 @@ Run `.venv/bin/python -m gimstimlib.sizing` from the repository root. It makes s
 
 In every corner deck the code bits sit at the vdd18 level, the sink is held at 0.8 V, and iref comes from an 8 uA bench source. The bias current is the current into the DAC's vdd5 pin, which carries only the p-channel leg and the replica stack.
 
-## Definitions
+### Definitions
 
 sigma_u is the relative sigma of the current difference of a unit pair, divided by sqrt 2. Device A of the pair is diode-connected on 8 uA, and device B shares its gate with its drain held at the same voltage by a bench source. The Pelgrom column is gm/ID times 8.2 mV um over sqrt(W L), with W the total width, as a hand check. Vgs - Vth, Vdsat and gm/ID are the means over the first 10 diodes of each size.
 
 The headroom figures come from the operating point of each bit at code 63. Mirror margin is the mirror Vds less its Vdsat, the switch drop is the switch Vds, and what is left is 0.8 V less the mirror Vds, the switch drop and the cascode Vdsat. The headroom table shows the MSB branch. The checks use the worst bit.
 
-## Targets
+### Targets
 
 | Check | Target |
 |---|---|
@@ -44,7 +50,7 @@ The headroom figures come from the operating point of each bit at code 63. Mirro
 | Bias stack current, every corner | at most 6 uA |
 | Code switch L | at least 0.3 um, because Magic's generator moves the gate contacts of shorter gates |
 
-## Results
+### Results
 
 | Figure | Value |
 |---|---|
@@ -65,7 +71,7 @@ Sink headroom of the MSB branch at full scale, sink at 0.8 V:
 | Cascode Vdsat | 0.155 | 0.186 | 0.124 |
 | Left of 0.8 V | 0.314 | 0.228 | 0.389 |
 
-## Notes
+### Notes
 
 The combined models give the 5 V nfet a threshold mismatch term only. Its oxide and mobility mismatch lines are commented out in models_fet.spice, so sigma_u covers threshold mismatch alone.
 
@@ -74,3 +80,108 @@ The `set rndseed` line in .spiceinit does not reach AGAUSS in the model paramete
 A 100-pair estimate of sigma_u scatters by about 7 % from draw to draw. Five blocks of 100 pairs of the 10/4 unit in one run gave 0.87 % to 1.14 %, and 0.97 % pooled, against 0.97 % from Pelgrom. The test compares 300 pairs with the hand figure for that reason.
 
 The replica diode and the cascode are sized together. A narrower cascode raises its Vgs and lowers the mirror margin at the same vcasc, so if you change the cascode you must sweep xrd again.
+
+## Output stage
+
+### Design
+
+The bridge has two top switches (pfet_g5v0d10v5) from vdd5 to e1 and e2, and two bottom switches (nfet_g5v0d10v5) from e1 and e2 to the sink. Each gate has its own level shifter: a thin-oxide input inverter on vdd18, two thick-oxide pull-downs, two long-channel cross-coupled pull-ups to vdd5, and a 5 V output inverter. The shifters of the top switches are inverting, because a pfet switch is on with its gate low.
+
+| Device | Kind | W per finger (um) | L (um) | Fingers | Instances |
+|---|---|---|---|---|---|
+| top switch (xtop_e1, xtop_e2) | pfet_g5v0d10v5 | 10.0 | 0.5 | 10 | 2 |
+| bottom switch (xbot_e1, xbot_e2) | nfet_g5v0d10v5 | 5.0 | 0.5 | 8 | 2 |
+| input inverter n (inn) | nfet_01v8 | 1.0 | 0.15 | 1 | 1 per shifter |
+| input inverter p (inp) | pfet_01v8 | 2.0 | 0.15 | 1 | 1 per shifter |
+| pull-down (pd, pdb) | nfet_g5v0d10v5 | 5.0 | 0.5 | 1 | 2 per shifter |
+| pull-up (pu, pub) | pfet_g5v0d10v5 | 0.42 | 2.0 | 1 | 2 per shifter |
+| output inverter n (outn) | nfet_g5v0d10v5 | 5.0 | 0.5 | 1 | 1 per shifter |
+| output inverter p (outp) | pfet_g5v0d10v5 | 5.0 | 0.5 | 2 | 1 per shifter |
+
+### Steps
+
+The output stage part is in output_stage.py, and its decks are in output_benches.py. It makes six ngspice runs in build/work/sizing/output_stage/.
+
+| Step | Deck | Result |
+|---|---|---|
+| Corners | The rendered switch_quad, one pull-down and one pull-up of the committed sizes, and the rendered hbridge with its enable drivers. One run per process, with an operating point and a transient at each of its corners of the locked limits | Switch drops, shifter ratio, delays |
+| Flip sweep | The rendered level_shifter at fs, -40 C, vdd5 5.5 V, one transient per vdd18 level from 1.62 V down to 0.9 V in 10 mV steps | Lowest vdd18 at which the shifter flips |
+
+### Definitions
+
+The switch drop comes from the quad with top_e2 and bot_e1 closed. Their gates sit at vss and vdd5, the levels that the output inverters give. An ideal 504 uA source from e2 to e1 takes the place of the load, and a bench source holds the sink at 0.8 V. The top drop is vdd5 less v(e2), and the bottom drop is v(e1) less v(sink). The bottom switch's body is at vss, so it sees 0.8 V of source-to-body bias.
+
+The shifter ratio is the pull-down current over the pull-up current at the flip point. The flip point has both drains at vdd5/2, the pull-down gate at vdd18 and the pull-up gate at vss. The pull-up is fully on there, because the other latch node is still low when the flip starts. The ratio with the supply step uses a second pull-down with its gate at vdd18 less 100 mV.
+
+The delays come from the rendered hbridge. Each enable pin is driven by a thin-oxide inverter pair on the deck's vdd18 rail, with the sizes of the code drivers in benches/dnl.sp, from a control pulse that swings from 0 to vdd18 with 1 ns edges. The cathodic enables (bot_e1, top_e2) rise at 100 ns and fall at 400 ns, and the anodic enables (top_e1, bot_e2) rise at 700 ns and fall at 1000 ns. A 3.7 kOhm resistor between e1 and e2 is the load. The sink is a bench current source of 504 uA times tanh(v(sink) / 0.1 V). It falls off below about 0.1 V like a DAC out of headroom, so it does not pull the sink node below vss while both bottom switches are open.
+
+A delay runs from the enable pin crossing vdd18/2 to the switch gate crossing vdd5/2 in the direction that turns the switch on or off. A top switch turns on when its gate falls. The gate crossing is looked for within 300 ns after the enable crossing. If it does not come, the delay reads none and its check fails. A path's on-delay is the later of its two switches' on-delays, and the on-delay difference is the magnitude of the cathodic less the anodic on-delay. The transient's largest step is 0.5 ns. In a trial deck at fs_cold_split, the gate crossing times with that step were within 0.03 ns of a run with 0.02 ns steps.
+
+The flip sweep drives the rendered level_shifter from the same inverter pair, with the bottom switch's gate as its load. At each vdd18 level the enable goes high at 100 ns, low 1 us later and high again 1 us after that. The shifter flips at a level if its output ends both high states above 90 % of vdd5 and the low state below 10 % of vdd5. The lowest flipping vdd18 is the lowest level from which every higher level flipped.
+
+### Targets
+
+The plan sets the drop budget at ss, 85 C, vdd5 4.5 V (ss_hot_low) and the ratio budget at fs_cold_split. The checks take the worst of all 23 corners instead, which is at least as strict. The targets are in targets.py.
+
+| Check | Target |
+|---|---|
+| Drop across one closed switch at 504 uA, each kind, worst corner | at most 50 mV |
+| Shifter ratio, lowest corner | at least 3 |
+| Shifter ratio with vdd18 100 mV lower, lowest corner | above 2 |
+| Lowest flipping vdd18 at fs, -40 C, vdd5 5.5 V | at most 1.52 V, the fs_cold_split level less the 100 mV step |
+| On-delay of each switch, worst corner | at most 100 ns |
+| Off-delay of each switch, worst corner | at most 100 ns |
+| Difference of the cathodic and anodic on-delays, worst corner | at most 20 ns |
+
+### Results
+
+These figures come from the `make sizing` run made with the commit that added this section. The output stage took 44.9 s of ngspice CPU time there, one run at a time. The committed BRIDGE_SIZES meet every target.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Worst top switch drop | 32.8 mV | ss_hot_low |
+| Worst bottom switch drop | 33.5 mV | ss_hot_low |
+| Shifter ratio | 6.63 | fs_cold_split, the lowest |
+| Shifter ratio with vdd18 100 mV lower | 5.30 | fs_cold_split, the lowest |
+| Lowest flipping vdd18 | 1.05 V (1.04 V does not flip) | fs, -40 C, vdd5 5.5 V |
+| Worst on-delay | 3.70 ns, top_e1 | ss_hot_low |
+| Worst off-delay | 3.41 ns, bot_e2 | ss_hot_low |
+| Worst on-delay difference | 0.03 ns | ss_cold_low |
+
+The same run at every corner. Top and bottom delays are the later of the e1 and e2 switches.
+
+| Corner | Top drop mV | Bottom drop mV | Ratio | Ratio, step | On top ns | On bottom ns | Off top ns | Off bottom ns | Cathodic on ns | Anodic on ns | On difference ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25.7 | 24.7 | 14.68 | 12.80 | 2.57 | 0.30 | 0.38 | 2.37 | 2.57 | 2.56 | 0.010 |
+| tt_cold_low | 22.4 | 21.3 | 12.22 | 10.13 | 2.37 | 0.35 | 0.45 | 2.13 | 2.37 | 2.36 | 0.004 |
+| tt_cold_high | 20.1 | 19.1 | 13.86 | 12.37 | 1.97 | 0.24 | 0.33 | 1.80 | 1.97 | 1.97 | 0.002 |
+| tt_hot_low | 31.5 | 32.0 | 14.50 | 12.28 | 3.26 | 0.38 | 0.50 | 3.02 | 3.26 | 3.26 | 0.000 |
+| tt_hot_high | 28.0 | 27.7 | 15.90 | 14.27 | 2.69 | 0.27 | 0.39 | 2.49 | 2.69 | 2.69 | 0.003 |
+| ss_cold_low | 23.3 | 22.1 | 12.42 | 10.09 | 2.64 | 0.39 | 0.49 | 2.45 | 2.64 | 2.61 | 0.030 |
+| ss_cold_high | 20.8 | 19.7 | 14.70 | 13.00 | 2.22 | 0.25 | 0.36 | 2.08 | 2.22 | 2.21 | 0.006 |
+| ss_hot_low | 32.8 | 33.5 | 14.68 | 12.26 | 3.70 | 0.42 | 0.57 | 3.41 | 3.70 | 3.70 | 0.004 |
+| ss_hot_high | 28.9 | 28.9 | 16.71 | 14.89 | 3.03 | 0.30 | 0.42 | 2.85 | 3.03 | 3.03 | 0.005 |
+| ff_cold_low | 21.5 | 20.5 | 12.15 | 10.25 | 2.12 | 0.31 | 0.45 | 2.03 | 2.12 | 2.12 | 0.002 |
+| ff_cold_high | 19.4 | 18.5 | 13.31 | 11.96 | 1.81 | 0.23 | 0.30 | 1.61 | 1.81 | 1.80 | 0.002 |
+| ff_hot_low | 30.3 | 30.5 | 14.49 | 12.43 | 2.87 | 0.34 | 0.44 | 2.68 | 2.87 | 2.87 | 0.001 |
+| ff_hot_high | 27.0 | 26.6 | 15.40 | 13.91 | 2.40 | 0.25 | 0.35 | 2.25 | 2.39 | 2.40 | 0.003 |
+| sf_cold_low | 23.0 | 20.6 | 15.42 | 13.18 | 2.33 | 0.33 | 0.42 | 2.18 | 2.32 | 2.33 | 0.008 |
+| sf_cold_high | 20.6 | 18.6 | 16.24 | 14.67 | 1.94 | 0.21 | 0.33 | 1.77 | 1.94 | 1.94 | 0.003 |
+| sf_hot_low | 32.5 | 30.8 | 18.01 | 15.61 | 3.20 | 0.35 | 0.50 | 2.96 | 3.19 | 3.20 | 0.009 |
+| sf_hot_high | 28.6 | 26.9 | 18.56 | 16.84 | 2.63 | 0.26 | 0.39 | 2.48 | 2.63 | 2.63 | 0.001 |
+| fs_cold_low | 21.7 | 22.0 | 9.35 | 7.43 | 2.37 | 0.38 | 0.51 | 2.23 | 2.37 | 2.36 | 0.005 |
+| fs_cold_high | 19.7 | 19.6 | 11.67 | 10.24 | 1.98 | 0.25 | 0.33 | 1.76 | 1.97 | 1.98 | 0.004 |
+| fs_hot_low | 30.7 | 33.3 | 11.37 | 9.35 | 3.28 | 0.43 | 0.52 | 2.99 | 3.28 | 3.28 | 0.004 |
+| fs_hot_high | 27.3 | 28.6 | 13.46 | 11.91 | 2.71 | 0.30 | 0.39 | 2.51 | 2.71 | 2.71 | 0.004 |
+| sf_cold_split | 20.6 | 18.6 | 10.63 | 9.11 | 2.02 | 0.34 | 0.44 | 1.84 | 2.02 | 2.02 | 0.005 |
+| fs_cold_split | 19.7 | 19.6 | 6.63 | 5.30 | 2.06 | 0.42 | 0.54 | 1.91 | 2.05 | 2.06 | 0.001 |
+
+tests/test_output_stage.py compares the drop at tt with 504 uA over the slope of each switch's Id-Vds curve at zero Vds, from a separate simulation at the same bias. Its run gave 25.70 mV against 25.58 mV for the top switch and 24.74 mV against 24.54 mV for the bottom switch.
+
+### Notes
+
+The slow edges are the top switch's on-edge and the bottom switch's off-edge. In both, the weak long-channel pull-up raises a latch node and the output inverter's gate with it. The other edges follow a pull-down and take under 0.6 ns from the enable pin.
+
+The pull-up sets both the ratio and the slow edges. In a trial deck at fs_cold_split it carried 57 uA at the flip point against 378 uA in the pull-down, which is why the ratio and the lowest flipping vdd18 have wide margins.
+
+These figures come from the schematic. Wiring capacitance on the gate and latch nets adds to the delays in the extracted netlist, which this study does not simulate. The static supply current of the shifters is not computed here.
