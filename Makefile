@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
-CELLS := tap_ring nwell_ring mirror_array sink_dac
+CELLS := tap_ring nwell_ring mirror_array sink_dac switch_quad
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
 .PHONY: all setup layout netlists signoff test sizing mc clean

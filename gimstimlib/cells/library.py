@@ -7,8 +7,11 @@ from gimstimlib.cells.sink_dac import devices as sink_dac_devices
 from gimstimlib.cells.sink_dac import sink_dac
 from gimstimlib.primitives.mirror_array import mirror_array
 from gimstimlib.primitives.nwell_ring import nwell_ring
+from gimstimlib.primitives.switch_quad import devices as switch_quad_devices
+from gimstimlib.primitives.switch_quad import switch_quad
 from gimstimlib.primitives.tap_ring import MARGIN, tap_ring
 from gimstimlib.sizing import SIZES
+from gimstimlib.sizing.hbridge import BRIDGE_SIZES
 
 
 def label_pins(cell):
@@ -69,10 +72,22 @@ def build_sink_dac(workdir, sizes=SIZES):
     return [array, cell]
 
 
+def build_switch_quad(workdir, sizes=BRIDGE_SIZES):
+    shapes = probe(switch_quad_devices(sizes), workdir)
+    cell = switch_quad(sizes, shapes)
+    for port, net in enumerate(PORTS["switch_quad"], start=1):
+        layer, rect = cell.pins[net]
+        cell.tcl.label(net, layer, rect, port=port)
+    return [cell]
+
+
 PORTS = {
     "sink_dac": ["sink", "iref", "code5", "code4", "code3", "code2", "code1", "code0",
                  "vdd5", "vdd18", "vss"],
+    "switch_quad": ["e1", "e2", "sink", "gate_top_e1", "gate_top_e2", "gate_bot_e1", "gate_bot_e2",
+                    "vdd5", "vss"],
 }
 
 BUILDERS = {"mirror_array": build_mirror_array, "tap_ring": build_tap_ring,
-            "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac}
+            "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac,
+            "switch_quad": build_switch_quad}
