@@ -9,6 +9,8 @@ from gimstimlib.primitives.level_shifter import devices as shifter_devices
 from gimstimlib.primitives.level_shifter import level_shifter
 from gimstimlib.primitives.mirror_array import mirror_array
 from gimstimlib.primitives.nwell_ring import nwell_ring
+from gimstimlib.primitives.switch_quad import devices as switch_quad_devices
+from gimstimlib.primitives.switch_quad import switch_quad
 from gimstimlib.primitives.tap_ring import MARGIN, tap_ring
 from gimstimlib.sizing import SIZES
 from gimstimlib.sizing.hbridge import BRIDGE_SIZES
@@ -83,12 +85,21 @@ def build_level_shifter(workdir, sizes=BRIDGE_SIZES, name="level_shifter", inver
     return [cell]
 
 
+def build_switch_quad(workdir, sizes=BRIDGE_SIZES):
+    shapes = probe(switch_quad_devices(sizes), workdir)
+    cell = switch_quad(sizes, shapes)
+    label_ports(cell, PORTS["switch_quad"])
+    return [cell]
+
+
 PORTS = {
     "sink_dac": ["sink", "iref", "code5", "code4", "code3", "code2", "code1", "code0",
                  "vdd5", "vdd18", "vss"],
     "level_shifter": ["in", "out", "vdd5", "vdd18", "vss"],
+    "switch_quad": ["e1", "e2", "sink", "gate_top_e1", "gate_top_e2", "gate_bot_e1", "gate_bot_e2",
+                    "vdd5", "vss"],
 }
 
 BUILDERS = {"mirror_array": build_mirror_array, "tap_ring": build_tap_ring,
             "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac,
-            "level_shifter": build_level_shifter}
+            "level_shifter": build_level_shifter, "switch_quad": build_switch_quad}
