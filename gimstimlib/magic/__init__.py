@@ -133,10 +133,11 @@ class Tcl:
                 self.add(f"port direction {direction}")
             self.ports.append(text)
 
-    def place(self, cell, dx, dy, name):
-        """Place an instance of cell with its origin at (dx, dy)."""
+    def place(self, cell, dx, dy, name, upsidedown=False):
+        """Place an instance of cell with its origin at (dx, dy), mirrored in y if upsidedown."""
+        orientation = " v" if upsidedown else ""
         self.add("box 0 0 0 0")
-        self.add(f"getcell {cell} child 0 0 parent {snap(dx):g}um {snap(dy):g}um")
+        self.add(f"getcell {cell}{orientation} child 0 0 parent {snap(dx):g}um {snap(dy):g}um")
         self.add(f"identify {name}")
 
     def text(self):
