@@ -3,6 +3,7 @@
 from gimstimlib.magic import Rect, Tcl
 from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.devices import gencell, probe
+from gimstimlib.cells.hbridge import hbridge
 from gimstimlib.cells.sink_dac import devices as sink_dac_devices
 from gimstimlib.cells.sink_dac import sink_dac
 from gimstimlib.primitives.level_shifter import devices as shifter_devices
@@ -92,14 +93,31 @@ def build_switch_quad(workdir, sizes=BRIDGE_SIZES):
     return [cell]
 
 
+def build_hbridge(workdir, sizes=BRIDGE_SIZES):
+    """The switch quad with a plain and an inverting level shifter cell, two instances of each."""
+    shapes = probe(switch_quad_devices(sizes) + shifter_devices(sizes.shifter), workdir)
+    shifters = []
+    for name, inverting in (("level_shifter", False), ("level_shifter_inverting", True)):
+        shifter = level_shifter(sizes.shifter, shapes, name=name, inverting=inverting)
+        label_ports(shifter, PORTS["level_shifter"])
+        shifters.append(shifter)
+    quad = switch_quad(sizes, shapes)
+    label_ports(quad, PORTS["switch_quad"])
+    cell = hbridge(quad, *shifters)
+    label_ports(cell, PORTS["hbridge"])
+    return [*shifters, quad, cell]
+
+
 PORTS = {
     "sink_dac": ["sink", "iref", "code5", "code4", "code3", "code2", "code1", "code0",
                  "vdd5", "vdd18", "vss"],
     "level_shifter": ["in", "out", "vdd5", "vdd18", "vss"],
     "switch_quad": ["e1", "e2", "sink", "gate_top_e1", "gate_top_e2", "gate_bot_e1", "gate_bot_e2",
                     "vdd5", "vss"],
+    "hbridge": ["e1", "e2", "sink", "top_e1", "top_e2", "bot_e1", "bot_e2", "vdd5", "vdd18", "vss"],
 }
 
 BUILDERS = {"mirror_array": build_mirror_array, "tap_ring": build_tap_ring,
             "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac,
-            "level_shifter": build_level_shifter, "switch_quad": build_switch_quad}
+            "level_shifter": build_level_shifter, "switch_quad": build_switch_quad,
+            "hbridge": build_hbridge}

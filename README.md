@@ -34,7 +34,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|
 | gimstimlib/magic/ | Magic Tcl writer, device probing, routing channel |
 | gimstimlib/primitives/ | One generator per primitive: mirror_array, tap_ring, nwell_ring, level_shifter |
-| gimstimlib/cells/ | Cell assembly: sink_dac and the stand-alone primitive cells |
+| gimstimlib/cells/ | Cell assembly: sink_dac, hbridge and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
 | gimstimlib/checks/ | The project's own checks. The DAC model check runs as the DNL bench's post script |
