@@ -34,9 +34,9 @@ xdrive2 vdrive code2 vdrive vss driver
 xdrive1 vdrive code1 vdrive vss driver
 xdrive0 vdrive code0 vdrive vss driver
 
-* Cathodic path from 0.5 us to 2.5 us, anodic from 3.5 us to 5.5 us
-vcathodic cathodic 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
-vanodic anodic 0 pwl(0 0 3.5u 0 3.502u {vdd} 5.5u {vdd} 5.502u 0)
+* Cathodic path from 0.2 us to 2.2 us, anodic from 2.7 us to 4.7 us
+vcathodic cathodic 0 pwl(0 0 0.2u 0 0.202u {vdd} 2.2u {vdd} 2.202u 0)
+vanodic anodic 0 pwl(0 0 2.7u 0 2.702u {vdd} 4.7u {vdd} 4.702u 0)
 xdrivebe1 cathodic bot_e1 vdrive vss driver
 xdrivete2 cathodic top_e2 vdrive vss driver
 xdrivete1 anodic top_e1 vdrive vss driver
@@ -51,11 +51,11 @@ xdrivebe2 anodic bot_e2 vdrive vss driver
 
 .control
 let half_vdd = vlogic / 2
-tran 20n 6.5u
+tran 20n 5u
 
 * Electrode current in each phase, half of it for the edges
-meas tran i_cathodic find i(vmeter) at=2.3u
-meas tran i_anodic find i(vmeter) at=5.3u
+meas tran i_cathodic find i(vmeter) at=2.1u
+meas tran i_anodic find i(vmeter) at=4.6u
 let half_cathodic = i_cathodic / 2
 let half_anodic = i_anodic / 2
 
@@ -73,12 +73,12 @@ let across_top_e1 = v(vdd5) - v(e1)
 let across_top_e2 = v(vdd5) - v(e2)
 let across_bot_e1 = v(e1) - v(sink)
 let across_bot_e2 = v(e2) - v(sink)
-meas tran top_e2_drop find across_top_e2 at=2.3u
-meas tran bot_e1_drop find across_bot_e1 at=2.3u
-meas tran top_e1_drop find across_top_e1 at=5.3u
-meas tran bot_e2_drop find across_bot_e2 at=5.3u
-meas tran sink_cathodic find v(sink) at=2.3u
-meas tran sink_anodic find v(sink) at=5.3u
+meas tran top_e2_drop find across_top_e2 at=2.1u
+meas tran bot_e1_drop find across_bot_e1 at=2.1u
+meas tran top_e1_drop find across_top_e1 at=4.6u
+meas tran bot_e2_drop find across_bot_e2 at=4.6u
+meas tran sink_cathodic find v(sink) at=2.1u
+meas tran sink_anodic find v(sink) at=4.6u
 
 * Figures in ns, mV and uA
 let on_cathodic_ns = on_cathodic * 1e9

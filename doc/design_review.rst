@@ -111,7 +111,7 @@ Review of the bridge, sequencer and rule-check sections
      - major
      - In the kit's sections fs is the slow nfet with the fast pfet, so a shifter sized to a ratio of 3 at sf_cold_split has about 1.7 at fs with the same rails.
      - The locked limits gain fs_cold_split (fs, -40 C, vdd18 1.62 V, vdd5 5.5 V). The ratio budget is 3 there and above 2 with vdd18 100 mV lower.
-     - The sink DAC's rows (DNL, DAC model) and the sizing study run at all 23 corners, fs_cold_split among them. The output stage part of ``make sizing`` prints the shifter's pull-down to pull-up ratio at all 23 corners and with vdd18 100 mV lower. Its lowest values are 6.63 and 5.30, both at fs_cold_split, and the rendered shifter still flips there down to vdd18 = 1.05 V. The shifter's layout is not built yet (release:primitive:level_shifter).
+     - The sink DAC's rows (DNL, DAC model) and the sizing study run at all 23 corners, fs_cold_split among them. The output stage part of ``make sizing`` prints the shifter's pull-down to pull-up ratio at all 23 corners and with vdd18 100 mV lower. Its lowest values are 6.63 and 5.30, both at fs_cold_split, and the rendered shifter still flips there down to vdd18 = 1.05 V. The bridge bench (benches/bridge.sp, rows bridge_on_cathodic to bridge_on_skew) runs the extracted hbridge with its four shifters at all 23 corners, and every shifter flips at fs_cold_split with on-delays of 2.95 ns and 2.98 ns (``signoff sim signoff/stim_channel.toml bridge --corner fs_cold_split``).
    * - 10
      - The guard-ring rule would fail on the clean layout
      - major
@@ -129,7 +129,7 @@ Review of the bridge, sequencer and rule-check sections
      - minor
      - The code falls on the same edge as the enables, so the bridge's off-delay does not end the phase.
      - The budget is the difference of the two paths' on-delays, at most 20 ns.
-     - The output stage part of ``make sizing`` prints both paths' on-delays on the hbridge schematic at all 23 corners. They differ by at most 0.03 ns (ss_cold_low). The bridge bench on the extracted netlist is not built yet (release:cell:hbridge).
+     - The output stage part of ``make sizing`` prints both paths' on-delays on the hbridge schematic at all 23 corners. They differ by at most 0.03 ns (ss_cold_low). The bridge bench holds the difference of the two paths' on-delays, measured to the electrode current, to 20 ns in the row bridge_on_skew on the extracted hbridge at all 23 corners. In ``signoff run`` it reads at most 0.061 ns (ff_cold_low).
    * - 13
      - The CI budget left out the fault runs
      - minor
