@@ -24,7 +24,7 @@ The project needs these tools on the PATH, with sky130A under `$PDK_ROOT`.
 | netgen | LVS, called by signoff |
 | KLayout | DRC deck, called by signoff |
 | ngspice 45 | Benches and the sizing study |
-| Python 3.11 | numpy, scipy, jinja2, spicelib and pytest, installed from PyPI by `make` |
+| Python 3.11 | numpy, scipy, jinja2, spicelib, klayout and pytest, installed from PyPI by `make` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row, cell and fault not built or not met yet with its reason.
 
@@ -37,7 +37,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/cells/ | Cell assembly: sink_dac, hbridge and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
-| gimstimlib/checks/ | The project's own checks. The DAC model check runs as the DNL bench's post script |
+| gimstimlib/checks/ | The project's own checks. The DAC model check runs as the DNL bench's post script. The guard-ring and bias-shield rules are described in gimstimlib/checks/README.md |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
 | doc/ | Design review table |

@@ -1,0 +1,65 @@
+# Own checks
+
+## Guard-ring and bias-shield rules
+
+`gimstimlib/checks/layout_rules.py` reads a layout with KLayout's Python module and prints two figures, one for each rule. You run it from the project's root:
+
+    python3 -m gimstimlib.checks.layout_rules build/gds/sink_dac.gds [--top CELL]
+
+It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. The check does not judge the figures. Their limits are signoff rows.
+
+### Inputs
+
+| Input | Meaning |
+|---|---|
+| GDS file | The layout as Magic writes it, on the GDS layers that the kit's Magic tech file gives (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, cifoutput style gdsii) |
+| `--top CELL` | The cell to check. Without it the file must hold exactly one top cell |
+| `iref` label | A text in the top cell on a metal's label or pin purpose (67/5 to 71/5, 67/16 to 71/16). It names the bias net |
+| `vss` label | A text in the same form that names ground |
+| `mirror_array` instances | Every instance of the cell named `mirror_array`, at any depth, is one mirror array |
+| `bias_hookup*` instances | Instances of cells whose names begin with `bias_hookup` hold the short hook-ups to device gates |
+
+The check flattens the top cell and traces nets through tap, licon, li1, mcon, met1, via, met2, via2, met3, via3 and met4. A p+ tap ring tied through li1 and met1 to the `vss` label is therefore on vss. When several labels carry the same text, each adds its net.
+
+### Rule 1, the guard ring
+
+The transistors of an array are the poly over diff drawn inside its instance. The array is ringed when a single p+ tap polygon (tap AND psdm) on vss holds all of them in its holes. You may draw the ring inside the array cell, as sink_dac does, or around the instance. A gap anywhere in the ring, even one grid step wide, joins the hole to the outside, and the array then counts as unringed. Abutting or overlapping pieces of tap form one polygon and close the ring.
+
+The rule is tied to the array instance and not to every device on the bias net. The replica unit and the leg device also have their gates on the bias net, but they sit outside the array inside the cell's own ring. The check prints the state of each instance with its name and then `unringed_arrays = N`.
+
+### Rule 2, the bias shield
+
+The route is the bias net's met2 outside the bounding box of every `mirror_array` and `bias_hookup*` instance. The hook-ups are left out by their cell name. The same metal drawn in any other cell counts. The check cuts the route into rectangles and measures each along its long axis. A stretch of route counts as shielded when all of these hold over it.
+
+| Shield | Condition |
+|---|---|
+| Below | vss met1 under the route's full width |
+| Above | vss met3 over the route's full width |
+| Both sides | vss met2 whose near edge lies within the reach of the route's edge |
+
+The reach is 0.5 um. In the kit's Magic tech file met2 sits 0.27 um above met1 and 0.42 um below met3, so a side wire within 0.5 um is about as close to the route as the shield planes are. The reach also leaves room for side wires from the 0.14 um minimum met2 spacing up to about three times that spacing. An edge exactly at 0.5 um counts.
+
+Where the route bends, branches or widens into a via pad, a side wire must keep 0.14 um from the route's own metal. A side within 0.14 um of the bias net's own met2 therefore counts as shielded, except for metal straight ahead in line with the rectangle. Rectangles narrower than the 0.14 um minimum met2 width are overhangs of a wider pad beside them, and the check does not measure them. The figure `bias_shield_pct` is the shielded length as a percentage of the route's length. For example, a 40 um route with 30 um shielded reads 75.00.
+
+### Exit status
+
+| Status | Meaning |
+|---|---|
+| 0 | The check decided and printed both figures |
+| 2 | The check cannot decide. It prints one line starting with `layout_rules: cannot decide:` on standard error and no figure |
+
+The check cannot decide in these cases.
+
+| Case | Reason given |
+|---|---|
+| Missing, empty or garbled file | The file is missing, is empty, has no GDS header record or cannot be read |
+| No top cell, several top cells, or `--top` naming no cell | The cell to check is not known |
+| No `iref` or no `vss` label in the top cell, or a label on no metal | A net cannot be traced |
+| `iref` and `vss` on one net | The two nets are shorted |
+| No `mirror_array` instance, or an instance without transistors | Rule 1 has nothing to judge |
+| No bias met2 outside the arrays and hook-ups | Rule 2 has nothing to measure, which does not read as 100 % |
+| Bias met2 that is not Manhattan | The route cannot be cut into rectangles |
+
+### Tests
+
+tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, and every input that must exit 2.
