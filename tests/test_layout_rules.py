@@ -459,3 +459,29 @@ def test_undecided_layout(fault, tmp_path):
 def test_unknown_top_cell(tmp_path):
     print("--top naming a cell that is not there")
     assert_undecided(run_check(clean_case().write(tmp_path / "case.gds"), "--top", "nocell"))
+
+
+# Netlist that signoff extracted from the layout
+
+@pytest.mark.parametrize("netlist, decided", [
+    (".subckt case sink iref vss\n.ends case\n", True),
+    (".subckt other sink iref vss\n.ends other\n", False),
+    (".subckt case sink iref\n.ends case\n", False),
+    (".subckt case sink vss\n.ends case\n", False),
+    ("", False),
+])
+def test_netlist_must_hold_the_checked_cell(netlist, decided, tmp_path):
+    print(f"netlist {netlist.splitlines()[:1]}: {'decided' if decided else 'exit 2'}")
+    path = tmp_path / "case.spice"
+    path.write_text(netlist)
+    result = run_check(clean_case().write(tmp_path / "case.gds"), "--netlist", str(path))
+    if decided:
+        assert figures(result) == (0, 100.0)
+    else:
+        assert_undecided(result)
+
+
+def test_missing_netlist(tmp_path):
+    print("netlist that does not exist")
+    assert_undecided(run_check(clean_case().write(tmp_path / "case.gds"), "--netlist",
+                               str(tmp_path / "missing.spice")))

@@ -349,10 +349,35 @@ def shield_check(bias_met2, ground, excluded, dbu):
     return Shield(len(boxes), length * dbu, shielded * dbu, below * dbu, above * dbu, beside * dbu)
 
 
-def check_layout(path, top_name=None, report=print):
+def netlist_ports(path, cell):
+    """The ports of one subcircuit in a SPICE netlist, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such netlist")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise DataError(f"{path}: no subcircuit {cell}")
+
+
+def check_netlist(path, cell):
+    """Fail unless the netlist holds the checked cell with the labels the rules trace as ports."""
+    ports = netlist_ports(path, cell)
+    missing = [label for label in (BIAS_LABEL, GROUND_LABEL) if label not in ports]
+    if missing:
+        raise DataError(f"{path}: subcircuit {cell} lacks the ports {', '.join(missing)}")
+
+
+def check_layout(path, top_name=None, report=print, netlist=None):
     report(f"layout_rules: reading {path}")
     layout = read_layout(path)
     top = top_cell(layout, top_name)
+
+    # Match the layout with the netlist that signoff extracted from it
+    if netlist:
+        check_netlist(netlist, top.name)
+        report(f"layout_rules: {netlist} holds {top.name} with ports {BIAS_LABEL} and {GROUND_LABEL}")
 
     # Find the arrays and hook-ups before the layout is flattened
     arrays = placements(layout, top, lambda name: name == ARRAY_CELL)
@@ -402,9 +427,11 @@ def main(argv=None):
                     "of the iref route's met2")
     parser.add_argument("gds", help="the layout to check")
     parser.add_argument("--top", help="the cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="the cell's extracted netlist, which must hold the top cell "
+                                          "with the traced labels as ports")
     args = parser.parse_args(argv)
     try:
-        result = check_layout(args.gds, args.top)
+        result = check_layout(args.gds, args.top, netlist=args.netlist)
     except DataError as error:
         print(f"layout_rules: cannot decide: {error}", file=sys.stderr)
         return 2
