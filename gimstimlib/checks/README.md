@@ -4,7 +4,7 @@
 
 `gimstimlib/checks/layout_rules.py` reads a layout with KLayout's Python module and prints two figures, one for each rule. You run it from the project's root:
 
-    python3 -m gimstimlib.checks.layout_rules build/gds/sink_dac.gds [--top CELL]
+    python3 -m gimstimlib.checks.layout_rules build/gds/sink_dac.gds [--top CELL] [--netlist FILE]
 
 It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. The check does not judge the figures. Their limits are signoff rows.
 
@@ -14,6 +14,7 @@ It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. Th
 |---|---|
 | GDS file | The layout as Magic writes it, on the GDS layers that the kit's Magic tech file gives (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, cifoutput style gdsii) |
 | `--top CELL` | The cell to check. Without it the file must hold exactly one top cell |
+| `--netlist FILE` | The netlist that signoff extracted from the same layout. It must hold a subcircuit of the checked cell's name with `iref` and `vss` among its ports, so the figures belong to the circuit that signoff judges |
 | `iref` label | A text in the top cell on a metal's label or pin purpose (67/5 to 71/5, 67/16 to 71/16). It names the bias net |
 | `vss` label | A text in the same form that names ground |
 | `mirror_array` instances | Every instance of the cell named `mirror_array`, at any depth, is one mirror array |
@@ -55,6 +56,7 @@ The check cannot decide in these cases.
 | Missing, empty or garbled file | The file is missing, is empty, has no GDS header record or cannot be read |
 | No top cell, several top cells, or `--top` naming no cell | The cell to check is not known |
 | No `iref` or no `vss` label in the top cell, or a label on no metal | A net cannot be traced |
+| A `--netlist` file that is missing, lacks the checked cell or lacks its `iref` or `vss` port | The layout is not the circuit that signoff extracted |
 | `iref` and `vss` on one net | The two nets are shorted |
 | No `mirror_array` instance, or an instance without transistors | Rule 1 has nothing to judge |
 | No bias met2 outside the arrays and hook-ups | Rule 2 has nothing to measure, which does not read as 100 % |
@@ -62,4 +64,4 @@ The check cannot decide in these cases.
 
 ### Tests
 
-tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, and every input that must exit 2.
+tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, netlists with and without the checked cell and its ports, and every input that must exit 2.
