@@ -2,10 +2,12 @@
 
 from dataclasses import dataclass
 
-from gimstimlib.magic import Rect, Tcl, hspan, rules, vspan
+from gimstimlib.magic import Rect, Tcl, hspan, rules, snap, vspan
 from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.devices import gencell
 from gimstimlib.magic.route import Channel, jumper
+from gimstimlib.primitives.bias_route import Opening, bias_route, corridor, hookup
+from gimstimlib.primitives.matched_pair import matched_pair
 from gimstimlib.primitives.nwell_ring import nwell_ring
 from gimstimlib.primitives.tap_ring import tap_ring
 
@@ -16,8 +18,26 @@ GROUP_GAP = 3.0
 WELL_GAP = 3.5
 BAR = 0.4
 RISER_PITCH = 1.2
+RISER_GAP = 1.0
 PIN = 0.6
 TAP_WIDTH = rules.TAP_WIDTH
+
+# The bias net: the array's gate spine, the iref pin, the reference cascode's
+# drain and the gates of xrb and xln
+BIAS = "iref"
+
+# The bias route runs between the tap ring's lower side and the channel, and
+# up past the reference cascode to the top edge
+ROUTE_WIDTH = 0.4
+ROUTE_CORRIDOR = corridor(ROUTE_WIDTH)
+RING_BELOW = 0.3
+ROUTE_GAP = 0.3
+CHANNEL_GAP = 0.4
+LEG_GAP = 0.5
+
+# The gate hook-up runs this far above the bars, clear of the via stack on
+# the reference cascode's bar that it passes over
+HOOKUP_RISE = 0.6
 
 
 @dataclass
@@ -33,118 +53,155 @@ class Slot:
 
 
 def row_slots(sizes):
-    """The row above the array: code switches, cascodes, replica stack and bias leg."""
-    slots = [Slot(f"xs{bit}", sizes.switch_of(bit), f"d{bit}", f"c{bit}", f"code{bit}", "switch")
-             for bit in range(sizes.bits)]
-    slots += [Slot("xsref", sizes.switch, "dref", "cref", "vdd18", "switch"),
-              Slot("xrs", sizes.switch, "rb", "rs", "vdd18", "switch")]
-    slots += [Slot(f"xc{bit}", sizes.cascode_of(bit), f"c{bit}", "sink", "vcasc", "cascode")
-              for bit in reversed(range(sizes.bits))]
-    slots += [Slot("xcref", sizes.cascode, "cref", "iref", "vcasc", "cascode"),
-              Slot("xrd", sizes.diode, "rs", "vcasc", "vcasc", "cascode"),
-              Slot("xrb", sizes.unit, "vss", "rb", "iref", "cascode"),
-              Slot("xln", sizes.leg, "vss", "pgate", "iref", "cascode")]
-    slots += [Slot("xlp", sizes.pmos, "vdd5", "pgate", "pgate", "pmos"),
-              Slot("xlm", sizes.pmos, "vdd5", "vcasc", "pgate", "pmos")]
-    return slots
+    """The row above the array, left of and right of the p-channel pair.
+
+    Left: code switches, cascodes and the replica diode. Right: the devices
+    that hang on the bias net, last of all the reference cascode, whose drain
+    the bias route passes.
+    """
+    left = [Slot(f"xs{bit}", sizes.switch_of(bit), f"d{bit}", f"c{bit}", f"code{bit}", "switch")
+            for bit in range(sizes.bits)]
+    left += [Slot("xsref", sizes.switch, "dref", "cref", "vdd18", "switch"),
+             Slot("xrs", sizes.switch, "rb", "rs", "vdd18", "switch")]
+    left += [Slot(f"xc{bit}", sizes.cascode_of(bit), f"c{bit}", "sink", "vcasc", "cascode")
+             for bit in reversed(range(sizes.bits))]
+    left += [Slot("xrd", sizes.diode, "rs", "vcasc", "vcasc", "cascode")]
+    right = [Slot("xrb", sizes.unit, "vss", "rb", BIAS, "bias"),
+             Slot("xln", sizes.leg, "vss", "pgate", BIAS, "bias"),
+             Slot("xcref", sizes.cascode, "cref", BIAS, "vcasc", "bias")]
+    return left, right
 
 
 def devices(sizes):
-    return [sizes.unit] + [slot.transistor for slot in row_slots(sizes)]
+    left, right = row_slots(sizes)
+    return [sizes.unit, sizes.pmos.finger] + [slot.transistor for slot in left + right]
 
 
 # Gates that leave the cell upwards; the others drop to their channel track
 UP = ("code", "vdd18")
 
+# The p-channel pair of the bias leg: xlp is the diode, xlm feeds the replica stack
+PAIR_NETS = {"drain_a": "pgate", "gate_a": "pgate", "drain_b": "vcasc", "gate_b": "pgate",
+             "source": "vdd5", "dummy": "vdd5"}
+PAIR_NAMES = {"A": "xlp", "B": "xlm", "D": "xlpdummy"}
+
+
+def place(tcl, slots, shapes, x, y):
+    """Place slots left to right from x, with a wider gap between groups."""
+    placed = []
+    for index, slot in enumerate(slots):
+        if index and slot.group != slots[index - 1].group:
+            x += GROUP_GAP
+        shape = shapes[slot.transistor]
+        tcl.add(f"box {snap(x):g}um {snap(y):g}um {snap(x):g}um {snap(y):g}um")
+        tcl.add(gencell(slot.transistor, slot.name))
+        placed.append((slot, shape.at(snap(x), snap(y))))
+        x = snap(x) + shape.width + DEVICE_GAP
+    return placed, x - DEVICE_GAP
+
+
+def gate_groups(placed):
+    """Neighbours whose gates share a net, other than the code bits, each with their gate pads."""
+    groups = []
+    for slot, shape in placed:
+        if groups and groups[-1][0] == slot.gate and not slot.gate.startswith("code"):
+            groups[-1][1].extend(shape.gates)
+        else:
+            groups.append((slot.gate, list(shape.gates)))
+    return groups
+
 
 def sink_dac(sizes, shapes, array, name="sink_dac"):
+    """The mirror array with the channel, the row, the bias route and the hook-up cells above it.
+
+    Returns the cell and the hook-up cells, which must be drawn before it.
+    """
     tcl = Tcl(name)
     tcl.place(array.name, 0, 0, "array")
     reach = {**array.points, **array.pins}
     bits = [f"d{bit}" for bit in range(sizes.bits)] + ["dref"]
-    slots = row_slots(sizes)
+    left, right = row_slots(sizes)
 
-    # Channel above the array
+    # Leave a corridor for the bias route above the tap ring's lower side, then the channel
+    ring_bottom = array.outline.y2 - RING_BELOW
+    route_y = snap(ring_bottom + TAP_WIDTH + ROUTE_GAP + ROUTE_CORRIDOR / 2)
     nets = (bits + [f"c{bit}" for bit in range(sizes.bits)]
-            + ["cref", "rs", "rb", "sink", "iref", "vcasc", "pgate", "vdd5"])
-    channel = Channel(tcl, array.outline.y2 + 1.5, [("vss", VSS_TRACK)] + [(net, TRACK) for net in nets])
+            + ["cref", "rs", "rb", "sink", "vcasc", "pgate", "vdd5"])
+    channel = Channel(tcl, route_y + ROUTE_CORRIDOR / 2 + CHANNEL_GAP,
+                      [("vss", VSS_TRACK)] + [(net, TRACK) for net in nets])
 
-    # Place the row left to right
+    # Place the switches, the cascodes and the replica diode
     row_y = channel.top + 2.5
-    x = 0.0
-    placed = []
-    for index, slot in enumerate(slots):
-        if index and slot.group != slots[index - 1].group:
-            x += WELL_GAP if "pmos" in (slot.group, slots[index - 1].group) else GROUP_GAP
-        shape = shapes[slot.transistor]
-        tcl.add(f"box {x:g}um {row_y:g}um {x:g}um {row_y:g}um")
-        tcl.add(gencell(slot.transistor, slot.name))
-        placed.append((slot, shape.at(x, row_y)))
-        x += shape.width + DEVICE_GAP
-    row_right = x - DEVICE_GAP
+    placed, x = place(tcl, left, shapes, 0.0, row_y)
+
+    # Leave room for the sink and vdd5 risers, then draw the p-channel pair
+    riser_x = {net: snap(x + RISER_GAP + index * RISER_PITCH) for index, net in enumerate(("sink", "vdd5"))}
+    pair = matched_pair(tcl, sizes.pmos, shapes[sizes.pmos.finger], snap(x + WELL_GAP), row_y, channel,
+                        PAIR_NETS, names=PAIR_NAMES)
+
+    # Place the devices on the bias net past the well
+    bias_placed, _ = place(tcl, right, shapes, pair.outline.x2 + WELL_GAP, row_y)
+    placed += bias_placed
     row_top = row_y + max(shape.height for _, shape in placed)
     bar_y = row_top + 0.2 + BAR / 2
 
-    # Drop sources and drains to the channel
+    # Drop sources and drains to the channel; the bias net has no track
     for slot, shape in placed:
         for index, strip in enumerate(shape.strips):
-            channel.drop(slot.source if index % 2 == 0 else slot.drain, strip)
+            net = slot.source if index % 2 == 0 else slot.drain
+            if net != BIAS:
+                channel.drop(net, strip)
 
     # Join gates of neighbours on one net with a bar above the row
-    groups = []
-    for slot, shape in placed:
-        if groups and groups[-1][0] == slot.gate and not slot.gate.startswith("code"):
-            groups[-1][1].append(shape)
-        else:
-            groups.append((slot.gate, [shape]))
     ups = {}
-    for net, shapes_on_net in groups:
-        pads = [pad for shape in shapes_on_net for pad in shape.gates]
-        for pad in pads:
-            tcl.paint("m1", jumper(pad, bar_y + BAR / 2))
-        left, right = min(p.x1 for p in pads), max(p.x2 for p in pads)
-        tcl.paint("m1", hspan(left, right, bar_y, BAR))
-        middle = (left + right) / 2
-        if net.startswith(UP):
-            tcl.via_stack(middle, bar_y, "m1", "m2")
-            ups[net] = middle
-        else:
-            tcl.via_stack(middle, bar_y, "m1", "m3")
-            channel.riser(net, middle, bar_y)
+    bias_bar = None
+    for group in (placed[:len(placed) - len(bias_placed)], bias_placed):
+        for net, pads in gate_groups(group):
+            for pad in pads:
+                tcl.paint("m1", jumper(pad, bar_y + BAR / 2))
+            bar = hspan(min(p.x1 for p in pads), max(p.x2 for p in pads), bar_y, BAR)
+            tcl.paint("m1", bar)
+            middle = snap(bar.cx)
+            if net == BIAS:
+                bias_bar = bar
+            elif net.startswith(UP):
+                tcl.via_stack(middle, bar_y, "m1", "m2")
+                ups[net] = middle
+            else:
+                tcl.via_stack(middle, bar_y, "m1", "m3")
+                channel.riser(net, middle, bar_y)
 
-    # Bring the array's collectors, spine and vss buses into the channel
+    # Join the pair's gate track to the pgate track between its middle fingers
+    middle = pair.fingers[len(pair.fingers) // 2][2]
+    pair_riser = snap((pair.fingers[len(pair.fingers) // 2 - 1][2].strips[-1].x2 + middle.strips[0].x1) / 2)
+    gate_y = pair.gates.y["pgate"]
+    channel.riser("pgate", pair_riser, gate_y)
+    pair.gates.join("pgate", pair_riser, "m3")
+    pair.gates.draw()
+
+    # Bring the array's collectors and vss buses into the channel
     for net in bits:
         _, pin = reach[net]
         tcl.paint("m3", Rect(pin.x1, pin.y2 - 0.1, pin.x2, channel.y[net] + 0.3))
         channel.join(net, pin.cx, "m3")
-    _, spine = reach["vbias"]
-    tcl.paint("m3", Rect(spine.x1, spine.y2 - 0.1, spine.x2, channel.y["iref"] + 0.3))
-    channel.join("iref", spine.cx, "m3")
     _, vss_left = reach["vss"]
     _, vss_right = reach["vss_right"]
     tcl.paint("m3", Rect(vss_right.x1, vss_right.y2 - 0.1, vss_right.x2, channel.y["vss"] + 0.6))
     channel.join("vss", vss_right.cx, "m3")
-
-    # Take sink, iref and vdd5 up on risers right of everything
-    riser_x = max(row_right, array.outline.x2) + 1.5
-    risers = {}
-    for net in ("sink", "iref", "vdd5"):
-        channel.join(net, riser_x, "m3")
-        risers[net] = riser_x
-        riser_x += RISER_PITCH
+    for net, x_riser in riser_x.items():
+        channel.join(net, x_riser, "m3")
     channel.join("vss", vss_left.cx, "m3")
     channel.draw()
 
-    # Close a tap ring round the channel and the row, and an n-well round the p leg
-    pmos = [shape for slot, shape in placed if slot.group == "pmos"]
-    well_content = Rect(min(s.strips[0].x1 for s in pmos) - 0.03, row_y,
-                        max(s.strips[-1].x2 for s in pmos) + 0.03, row_y + max(s.height for s in pmos))
-    nwell_ring(tcl, well_content)
+    # Close an n-well round the p-channel pair and tie it to the pair's vdd5 strip with li
+    nwell_ring(tcl, pair.content)
+    source = pair.fingers[0][2].strips[0]
+    tcl.paint("li", Rect(pair.content.x1 - 1.1, source.cy - 0.25, source.x2, source.cy + 0.25))
 
-    # Tie the well ring to the p leg's source with li across the gap
-    source = pmos[0].strips[0]
-    tcl.paint("li", Rect(well_content.x1 - 1.1, source.cy - 0.25, source.x2, source.cy + 0.25))
-    content = Rect(vss_left.x1 - 0.5, channel.bottom - 0.3, riser_x, bar_y + BAR)
+    # Close a tap ring round the route, the channel and the row
+    reference = bias_placed[-1][1]
+    leg_x = snap(reference.strips[-1].x2 + 0.03 + LEG_GAP + ROUTE_CORRIDOR / 2)
+    content = Rect(vss_left.x1 - 0.5, ring_bottom + TAP_WIDTH + 1.0, leg_x + ROUTE_CORRIDOR / 2, bar_y + BAR)
     ring = tap_ring(tcl, content)
     top = ring.y2 + 1.5
 
@@ -153,15 +210,37 @@ def sink_dac(sizes, shapes, array, name="sink_dac"):
         for offset in (-0.6, 0.0, 0.6):
             tcl.via_stack(vss_left.cx + offset, y, "m1", "m3")
 
+    # Hook the reference cascode's drain and the bias gates to the route's leg
+    drain = reference.strips[-1]
+    drain_y = snap(drain.cy)
+    hook_y = snap(bar_y + HOOKUP_RISE)
+    jump = snap(bias_bar.x2 - 0.3)
+    hookups = [
+        hookup("bias_hookup_xcref", [(drain.cx, drain_y), (leg_x, drain_y)]),
+        hookup("bias_hookup_gates", [(jump, hook_y), (leg_x, hook_y)],
+               jumper=Rect(jump - 0.2, bar_y, jump + 0.2, hook_y + 0.2)),
+    ]
+    for cell in hookups:
+        tcl.place(cell.name, 0, 0, cell.name)
+
+    # Run the bias route from the spine to the top edge, past both hook-ups
+    _, spine = reach["vbias"]
+    tcl.paint("m3", Rect(spine.x1, spine.y2 - 0.1, spine.x2, route_y + spine.width / 2))
+    route = bias_route([(spine.cx, route_y), (leg_x, route_y), (leg_x, top - ROUTE_WIDTH / 2)],
+                       width=ROUTE_WIDTH, ends=("m3", "m2"),
+                       openings=[Opening(leg_x, drain_y, "w"), Opening(leg_x, hook_y, "w")])
+    route.draw(tcl)
+
     # Run the pins out of the top edge
     pins = {}
     for net, x_pin in ups.items():
         tcl.paint("m2", vspan(bar_y, top, x_pin, PIN))
         pins[net] = ("metal2", Rect(x_pin - PIN / 2, top - PIN, x_pin + PIN / 2, top))
-    for net, x_pin in risers.items():
+    for net, x_pin in riser_x.items():
         tcl.paint("m3", vspan(channel.y[net], top, x_pin, PIN))
         pins[net] = ("metal3", Rect(x_pin - PIN / 2, top - PIN, x_pin + PIN / 2, top))
+    pins[BIAS] = ("metal2", Rect(leg_x - ROUTE_WIDTH / 2, top - PIN, leg_x + ROUTE_WIDTH / 2, top))
     tcl.paint("m3", Rect(vss_left.x1, vss_left.y2 - 0.1, vss_left.x2, top))
     pins["vss"] = ("metal3", Rect(vss_left.x1, top - PIN, vss_left.x2, top))
     outline = Rect(min(array.outline.x1, ring.x1), array.outline.y1, max(array.outline.x2, ring.x2), top)
-    return Cell(tcl, outline, pins)
+    return Cell(tcl, outline, pins), hookups

@@ -78,6 +78,14 @@ def nwell_ring(sizes=SIZES):
     return render("nwell_ring.spice.j2", sizes=sizes)
 
 
+def matched_pair(sizes=SIZES):
+    return render("matched_pair.spice.j2", sizes=sizes)
+
+
+def bias_route(sizes=SIZES):
+    return render("bias_route.spice.j2", sizes=sizes)
+
+
 def shifter_nets(enable, out, inverting, prefix=""):
     """Nets of one shifter; an inverting one drives its output inverter from the latch node that follows the input."""
     nets = {"in": enable, "inb": f"{prefix}inb", "latch": f"{prefix}latch",
@@ -108,7 +116,7 @@ def hbridge(sizes=BRIDGE_SIZES):
 
 CELLS = {"sink_dac": sink_dac, "mirror_array": mirror_array, "tap_ring": tap_ring,
          "nwell_ring": nwell_ring, "level_shifter": level_shifter, "switch_quad": switch_quad,
-         "hbridge": hbridge}
+         "hbridge": hbridge, "matched_pair": matched_pair, "bias_route": bias_route}
 
 
 def main():

@@ -17,6 +17,11 @@ class Transistor:
     def total_w(self):
         return self.w * self.nf
 
+    @property
+    def finger(self):
+        """One finger of the transistor, drawn as a device of its own."""
+        return Transistor(self.kind, self.w, self.l)
+
 
 @dataclass(frozen=True)
 class SinkDacSizes:
@@ -70,5 +75,5 @@ SIZES = SinkDacSizes(
     switch=Transistor("nfet_01v8", 1.5, 0.3),
     diode=Transistor("nfet_g5v0d10v5", 0.55, 4.0),
     leg=Transistor("nfet_g5v0d10v5", 2.5, 4.0),
-    pmos=Transistor("pfet_g5v0d10v5", 2.0, 4.0),
+    pmos=Transistor("pfet_g5v0d10v5", 1.0, 4.0, 2),
 )

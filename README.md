@@ -33,7 +33,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Path | Content |
 |---|---|
 | gimstimlib/magic/ | Magic Tcl writer, device probing, routing channel |
-| gimstimlib/primitives/ | One generator per primitive: mirror_array, tap_ring, nwell_ring, level_shifter, switch_quad |
+| gimstimlib/primitives/ | One generator per primitive: mirror_array, matched_pair, tap_ring, nwell_ring, bias_route, level_shifter, switch_quad |
 | gimstimlib/cells/ | Cell assembly: sink_dac, hbridge and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |

@@ -19,7 +19,7 @@ Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a th
 | switch | nfet_01v8 | 1.5 | 0.3 | 1 | unit, folded into fingers of at most 6 um per bit |
 | diode (xrd) | nfet_g5v0d10v5 | 0.55 | 4.0 | 1 | replica |
 | leg (xln) | nfet_g5v0d10v5 | 2.5 | 4.0 | 1 | a quarter of a unit, 2 uA |
-| pmos (xlp, xlm) | pfet_g5v0d10v5 | 2.0 | 4.0 | 1 | 1:1 mirror |
+| pmos (xlp, xlm) | pfet_g5v0d10v5 | 1.0 | 4.0 | 2 | 1:1 mirror, fingers interdigitated in the matched pair |
 
 ### Steps
 
