@@ -17,7 +17,8 @@ HOOKUP_PREFIX = "bias_hookup"
 # 0.32 um to 0.38 um across, so a tie takes a 0.4 um square of it
 TIE_SIZE = 0.4
 
-# Tie centres closer than this would put two via2 cuts under their 0.2 um spacing
+# Tie centres at least this far apart keep the cuts and landings of two ties
+# clear of their spacing rules (via2 cuts 0.2 um, metal 2 landings 0.14 um)
 TIE_CLEARANCE = TIE_SIZE + 0.2
 
 # Metal 3 landing where the route climbs to metal 3 at an end, as wide as the array's spine
