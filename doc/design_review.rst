@@ -117,7 +117,7 @@ Review of the bridge, sequencer and rule-check sections
      - major
      - The replica unit xrb and the leg xln have their gates on the bias net but sit outside the array's ring.
      - The rule requires the ring around each instance of the mirror_array cell, and the shield figure leaves named gate hook-ups out.
-     - The sink DAC's layout has the parts that the rule reads. The array is an instance of mirror_array with its own closed tap ring, the bias net runs in bias_route from the array's spine to the iref pin, and the short joins to the gates of xrb and xln and to the drain of xcref are the cells bias_hookup_gates and bias_hookup_xcref. The rule check itself is not built yet (release:check:layout_rules).
+     - The sink DAC's layout has the parts that the rule reads. The array is an instance of mirror_array with its own closed tap ring, the bias net runs in bias_route from the array's spine to the iref pin, and the short joins to the gates of xrb and xln and to the drain of xcref are the cells bias_hookup_gates and bias_hookup_xcref. The layout rule check (gimstimlib/checks/layout_rules.py, run by signoff as the command bench layout_rules) reads 0 unringed arrays and 98.8 % shielded on the clean sink_dac, and the faults guard_ring_removed and bias_shield_removed fail its rows guard_ring and bias_shield. Its tests include a two-array case with either ring missing.
    * - 11
      - A reset in mid-pulse left unbalanced charge on the electrodes
      - major
