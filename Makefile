@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists signoff test sizing mc clean
+.PHONY: all setup layout netlists sequencer signoff test sizing mc clean
 
 all: signoff
 
@@ -29,12 +29,19 @@ build/netlists/unit_mirror.spice: $(SOURCES) | setup
 build/netlists/%.spice: $(SOURCES) | setup
 	$(PYTHON) -m gimstimlib.netlists $* --out $@
 
+# Sequencer for d_cosim, compiled by Verilator through ngspice's vlnggen
+sequencer: build/dcosim/sequencer.so
+build/dcosim/sequencer.so: rtl/sequencer.v
+	rm -rf build/dcosim && mkdir -p build/dcosim
+	cd build/dcosim && ngspice -b vlnggen ../../rtl/sequencer.v > vlnggen.log 2>&1
+	@test -f $@ || { cat build/dcosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
 # Sign-off of everything just built
-signoff: layout netlists
+signoff: layout netlists sequencer
 	signoff run signoff/stim_channel.toml
 
 # Tests. Pytest exits 5 when it collects nothing, which must not pass.
-test: netlists
+test: netlists sequencer
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
