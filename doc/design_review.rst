@@ -57,7 +57,7 @@ Findings of the design review
      - minor
      - The default 1 us gaps before and after a 100 us interphase.
      - The interphase is itself the gap.
-     - Icarus test of the sequencer, not built yet (release:rtl:sequencer_icarus).
+     - The Icarus bench tests/rtl/pulse_tb.v, run by tests/test_rtl.py, counts 100 all-open clock periods and measures 100.000 us from the cathodic enables falling to the anodic enables rising at the default durations.
    * - 8
      - The sink node might lose its name after extraction
      - minor
@@ -85,7 +85,7 @@ Both cases held for the plan. Neither part is built, so each rule stands in the 
      - major
      - A pulse starts at code 63 and the core writes 31 during the interphase. A sequencer that gates its live input then delivers 80.64 nC and 39.68 nC, and about 55 mV stays on 240 nF after 1 ms of shorting. Every bench holds the code constant, so no row sees it.
      - The sequencer captures the code when it accepts start and uses that value in both phases. Its Icarus test changes the input in every state.
-     - Not built yet (release:rtl:sequencer, release:rtl:sequencer_icarus).
+     - The Icarus bench tests/rtl/amplitude_tb.v changes the amplitude input 1 ns after every rising edge in every state of six pulses, and writes 31 into the interphase of a pulse started at 63. Both phases carry the captured value. The planted fault sequencer_live_code feeds the live input to the code, and tests/test_rtl.py requires the bench to fail on it.
    * - 2
      - Residual rows pass without shorting
      - major
@@ -123,7 +123,7 @@ Review of the bridge, sequencer and rule-check sections
      - major
      - A reset at the end of a full-scale cathodic phase leaves 0.336 V on 240 nF, and four later pulses to get under 5 mV.
      - Reset clears the code and every enable at once, and after the release the sequencer runs a gap, a full shorting window and a gap before idle.
-     - Not built yet (release:rtl:sequencer, release:rtl:sequencer_icarus).
+     - The Icarus bench tests/rtl/reset_tb.v asserts the reset in the first, a middle and the last period of every state of a pulse and of the recovery. The enables and the code are zero 1 ns after each assertion, and after each release shorting starts on the third rising edge, lasts 1000 periods and is followed by one gap before idle. The residual bench case with a reset in mid-cathodic is not built yet (release:bench:residual).
    * - 12
      - The skew budget bounded on-delay less off-delay
      - minor

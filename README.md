@@ -25,6 +25,7 @@ The project needs these tools on the PATH, with sky130A under `$PDK_ROOT`.
 | KLayout | DRC deck, called by signoff |
 | ngspice 45 | Benches and the sizing study |
 | Python 3.11 | numpy, scipy, jinja2, spicelib, klayout and pytest, installed from PyPI by `make` |
+| Icarus Verilog, Verilator | Testbenches and lint of the phase sequencer, run by `make test` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row, cell and fault not built or not met yet with its reason.
 
@@ -38,9 +39,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
 | gimstimlib/checks/ | The project's own checks. The DAC model check runs as the DNL bench's post script. The guard-ring and bias-shield rules are described in gimstimlib/checks/README.md |
+| rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
 | doc/ | Design review table |
-| tests/ | pytest suite, own inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest suite, own inputs in tests/cases/, planted faults in tests/faults/, sequencer testbenches in tests/rtl/ |
 
 Generated GDS, netlists, extraction output and waveforms stay in build/ and are never committed.
