@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test sizing mc clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc clean
 
 all: signoff
 
@@ -44,6 +44,10 @@ signoff: layout netlists sequencer
 test: netlists sequencer
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+# Icarus testbenches of the sequencer alone
+rtl-test:
+	$(PYTHON) -m pytest -q tests/test_rtl.py -k test_bench
 
 # Extended Monte Carlo of the DNL bench through signoff, outside CI. The
 # schematic is simulated unless you pass EXTRACTED=1.
