@@ -44,6 +44,8 @@ xdrivebe2 anodic bot_e2 vdrive vss driver
 
 * Integrate with Gear's method. Trapezoidal steps ring on the stiff switch
 * gates: at tt with 5 ns steps the top switch drop read 29 mV instead of 25 mV.
+* With Gear, 100 ns steps gave the figures of 20 ns steps within 0.02 mV and
+* 0.01 ns at ss_hot_low, in a third less CPU time.
 .option method=gear
 
 * Logic level for the control script
@@ -51,7 +53,7 @@ xdrivebe2 anodic bot_e2 vdrive vss driver
 
 .control
 let half_vdd = vlogic / 2
-tran 20n 5u
+tran 100n 5u
 
 * Electrode current in each phase, half of it for the edges
 meas tran i_cathodic find i(vmeter) at=2.1u

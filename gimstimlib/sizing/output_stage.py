@@ -7,7 +7,7 @@ from pathlib import Path
 
 from gimstimlib.sizing import output_benches as benches
 from gimstimlib.sizing.hbridge import BRIDGE_SIZES
-from gimstimlib.sizing.study import Check, cpu_seconds, options, progress, table, timed, WORKDIR
+from gimstimlib.sizing.study import Check, cpu_seconds, judge, options, progress, table, timed, WORKDIR
 from gimstimlib.sizing.targets import (DELAY_MAX, OFF_DELAY_MAX, ON_DIFFERENCE_MAX, SHIFTER_RATIO_MIN,
                                        SHIFTER_STEP, SHIFTER_STEP_RATIO_MIN, SINK_VOLTAGE,
                                        SWITCH_CURRENT, SWITCH_DROP_MAX)
@@ -160,17 +160,8 @@ def study(args):
     report(BRIDGE_SIZES, points, sweep)
 
     # Judge the committed sizes
-    results = checks(points, sweep)
-    print()
-    print("Committed BRIDGE_SIZES against the targets")
-    table(["check", "value", "target", "result"],
-          [[check.name, check.value, check.limit, "pass" if check.passed else "FAIL"] for check in results])
-    print(f"\nngspice CPU time of the output stage {cpu_seconds() - start:.1f} s")
-    if all(check.passed for check in results):
-        print("The committed BRIDGE_SIZES meet the targets.")
-        return 0
-    print("The committed BRIDGE_SIZES do not meet the targets.")
-    return 1
+    return judge("BRIDGE_SIZES", checks(points, sweep), "ngspice CPU time of the output stage",
+                 cpu_seconds() - start)
 
 
 def main(argv=None):

@@ -181,16 +181,20 @@ def study(args):
     report(SIZES, units, diode_points, points, args.samples, args.seed)
 
     # Judge the committed sizes
-    results = checks(SIZES, units, points)
+    return judge("SIZES", checks(SIZES, units, points), "ngspice CPU time", cpu_seconds() - start)
+
+
+def judge(label, results, cpu_label, seconds):
+    """Print the check table of the committed sizes; 0 when every check passes."""
     print()
-    print("Committed SIZES against the targets")
+    print(f"Committed {label} against the targets")
     table(["check", "value", "target", "result"],
           [[check.name, check.value, check.limit, "pass" if check.passed else "FAIL"] for check in results])
-    print(f"\nngspice CPU time {cpu_seconds() - start:.1f} s")
+    print(f"\n{cpu_label} {seconds:.1f} s")
     if all(check.passed for check in results):
-        print("The committed SIZES meet the targets.")
+        print(f"The committed {label} meet the targets.")
         return 0
-    print("The committed SIZES do not meet the targets.")
+    print(f"The committed {label} do not meet the targets.")
     return 1
 
 

@@ -8,10 +8,10 @@ You need two commands on a fresh machine. Both create the Python environment in 
 
 | Command | What it does |
 |---|---|
-| `make` | Draws every layout and renders every schematic into build/, then runs `signoff run signoff/stim_channel.toml` |
+| `make` | Draws every layout, renders every schematic and compiles the sequencer for d_cosim into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL bench through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL bench through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 
@@ -25,7 +25,7 @@ The project needs these tools on the PATH, with sky130A under `$PDK_ROOT`.
 | KLayout | DRC deck, called by signoff |
 | ngspice 45 | Benches and the sizing study |
 | Python 3.11 | numpy, scipy, jinja2, spicelib, klayout and pytest, installed from PyPI by `make` |
-| Icarus Verilog, Verilator | Testbenches and lint of the phase sequencer, run by `make test` |
+| Icarus Verilog, Verilator | Testbenches and lint of the phase sequencer, run by `make test`. Verilator also compiles the sequencer for ngspice's d_cosim through the vlnggen script that ships with ngspice. `.ci/run` installs both with apt-get where they are missing |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row, cell and fault not built or not met yet with its reason.
 
