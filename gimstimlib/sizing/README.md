@@ -23,7 +23,7 @@ Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a th
 
 ### Steps
 
-The sink DAC part makes seven ngspice runs and prints the tables below. It takes about 17 s of ngspice CPU time.
+The sink DAC part makes seven ngspice runs and prints the tables below. It took 10.9 s of ngspice CPU time in the `make sizing` run with the 23 corners of the locked limits.
 
 | Step | Deck | Result |
 |---|---|---|
