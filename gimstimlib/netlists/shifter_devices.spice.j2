@@ -1,3 +1,4 @@
+{#- Devices of one level shifter, included by level_shifter and hbridge #}
 {%- set s = sizes.shifter %}
 * Input inverter on vdd18
 x{{ prefix }}inn {{ nets.inb }} {{ nets.in }} vss vss {{ device(s.input_n) }}
