@@ -19,12 +19,7 @@ iref 0 iref 8u
 
 * Drivers, two inverters per input on their own copy of the logic rail
 vdrivers vdrive 0 {vdd}
-.subckt driver in out vdrive vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
-xp1 mid in vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5
-xp2 out mid vdrive vdrive sky130_fd_pr__pfet_01v8 w=4 l=0.5
-.ends driver
+.include $ROOT/benches/driver.sp
 
 * Code 63 for the whole run
 xdrive5 vdrive code5 vdrive vss driver

@@ -51,12 +51,7 @@ aoutputs [sequence5 sequence4 sequence3 sequence2 sequence1 sequence0]
 
 * Drivers, two inverters per bit on their own copy of the logic rail
 vdrivers vdrive 0 {vdd}
-.subckt driver in out vdrive vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
-xp1 mid in vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5
-xp2 out mid vdrive vdrive sky130_fd_pr__pfet_01v8 w=4 l=0.5
-.ends driver
+.include $ROOT/benches/driver.sp
 xdrive5 bit5 code5 vdrive vss driver
 xdrive4 bit4 code4 vdrive vss driver
 xdrive3 bit3 code3 vdrive vss driver

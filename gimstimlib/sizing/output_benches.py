@@ -26,13 +26,8 @@ FLIP_HOLD = 1e-6
 FLIP_STEP = 0.01
 FLIP_FLOOR = 0.9
 
-# Thin-oxide inverter pair on the vdd18 rail, as the code drivers of benches/dnl.sp
-DRIVER = """.subckt driver in out vdrive vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
-xp1 mid in vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5
-xp2 out mid vdrive vdrive sky130_fd_pr__pfet_01v8 w=4 l=0.5
-.ends driver"""
+# Thin-oxide inverter pair on the vdd18 rail, the drivers of every bench
+DRIVER = (Path(__file__).resolve().parents[2] / "benches" / "driver.sp").read_text().rstrip("\n")
 
 
 @dataclass(frozen=True)
