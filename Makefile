@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 export PYTHONPATH := $(CURDIR)
-CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge
+CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
 .PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc clean

@@ -114,9 +114,18 @@ def hbridge(sizes=BRIDGE_SIZES):
     return render("hbridge.spice.j2", sizes=sizes, shifters=bridge_shifters())
 
 
+CHANNEL_PORTS = ["e1", "e2", "code5", "code4", "code3", "code2", "code1", "code0",
+                 "top_e1", "top_e2", "bot_e1", "bot_e2", "iref", "vdd5", "vdd18", "vss"]
+
+
+def stim_channel():
+    return render("stim_channel.spice.j2", ports=CHANNEL_PORTS)
+
+
 CELLS = {"sink_dac": sink_dac, "mirror_array": mirror_array, "tap_ring": tap_ring,
          "nwell_ring": nwell_ring, "level_shifter": level_shifter, "switch_quad": switch_quad,
-         "hbridge": hbridge, "matched_pair": matched_pair, "bias_route": bias_route}
+         "hbridge": hbridge, "matched_pair": matched_pair, "bias_route": bias_route,
+         "stim_channel": stim_channel}
 
 
 def main():
