@@ -5,7 +5,7 @@ from dataclasses import replace
 import pytest
 
 from gimstimlib.cells.library import PORTS
-from gimstimlib.magic import Rect
+from gimstimlib.magic import Rect, rules
 from gimstimlib.magic.devices import Shape
 from gimstimlib.primitives import switch_quad as quad
 from gimstimlib.sizing import Transistor
@@ -30,22 +30,22 @@ def shapes_of(sizes):
 
 
 def test_cut_length_holds_its_cuts():
-    for kind in quad.CUT_GRID:
+    for kind in rules.CUT_GRID:
         for count in range(1, 9):
-            length = quad.cut_length(kind, count)
+            length = rules.cut_length(kind, count)
             print(f"{kind}: {count} cuts in {length:.3f} um")
-            assert quad.cut_count(kind, length) == count
-            assert quad.cut_count(kind, length - 0.005) == count - 1
+            assert rules.cut_count(kind, length) == count
+            assert rules.cut_count(kind, length - 0.005) == count - 1
 
 
 def test_no_cuts_fail():
     with pytest.raises(ValueError):
-        quad.cut_length("via1", 0)
+        rules.cut_length("via1", 0)
 
 
 def test_unknown_contact_fails():
     with pytest.raises(KeyError):
-        quad.cut_length("via9", 2)
+        rules.cut_length("via9", 2)
 
 
 def test_chosen_wires_carry_the_current():

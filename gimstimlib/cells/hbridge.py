@@ -99,7 +99,8 @@ def hbridge(quad, plain, inverting, name="hbridge"):
     jogs = {f"{shifter.nets['out']} jog": span(placed["out"][1].cx, switches[shifter.nets["out"]][1].cx)
             for shifter, placed in row}
     check_clear({**riser_spans, **jogs})
-    quad_metal3 = {net: (rect.x1, rect.x2) for net, (layer, rect) in switches.items() if layer == "metal3"}
+    quad_metal3 = {net: (rect.x1, rect.x2) for net, (layer, rect) in switches.items()
+                   if layer == "metal3" and net in quad.pins}
     check_clear({**riser_spans, **quad_metal3})
 
     # Jog each output to its gate on metal 3 and drop to the gate's metal 2
@@ -136,11 +137,15 @@ def hbridge(quad, plain, inverting, name="hbridge"):
         band.join(net, switches[net][1].cx, "m3")
     band.draw()
 
-    # Run the quad's electrode and supply risers out of the top edge at full width
+    # Run the quad's electrode and supply risers out of the top edge at full width,
+    # and keep each whole riser, the quad's part included, as a landing for the level above
+    points = {}
     for net in TOP_PINS:
         _, riser = switches[net]
+        _, inner = switches[f"{net}_riser"]
         tcl.paint("m3", vspan(riser.y1, top, riser.cx, RISER_WIDTH))
+        points[f"{net}_riser"] = ("metal3", vspan(min(inner.y1, riser.y1), top, riser.cx, RISER_WIDTH))
         pins[net] = ("metal3", Rect(riser.cx - RISER_WIDTH / 2, top - PIN, riser.cx + RISER_WIDTH / 2, top))
 
     outline = Rect(0.0, 0.0, max(row_right, quad_x + quad.outline.width), top)
-    return Cell(tcl, outline, pins)
+    return Cell(tcl, outline, pins, points)

@@ -4,8 +4,10 @@ from gimstimlib.magic import Rect, Tcl, snap
 from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.devices import gencell, probe
 from gimstimlib.magic.route import Channel
+from gimstimlib.netlists import CHANNEL_PORTS
 from gimstimlib.cells.hbridge import hbridge
 from gimstimlib.cells.sink_dac import devices as sink_dac_devices
+from gimstimlib.cells.stim_channel import path_ohms, stim_channel
 from gimstimlib.cells.sink_dac import HOOKUP_RISE, LEG_GAP, ROUTE_CORRIDOR, TRACK, sink_dac
 from gimstimlib.primitives.bias_route import Opening, bias_route, hookup
 from gimstimlib.primitives.level_shifter import devices as shifter_devices
@@ -185,6 +187,18 @@ def build_hbridge(workdir, sizes=BRIDGE_SIZES):
     return [*shifters, quad, cell]
 
 
+def build_stim_channel(workdir):
+    """The sink DAC and the hbridge as instances, wired, with the electrode path's wiring printed."""
+    dac_cells = build_sink_dac(workdir)
+    bridge_cells = build_hbridge(workdir)
+    cell, pieces = stim_channel(dac_cells[-1], bridge_cells[-1])
+    label_ports(cell, PORTS["stim_channel"])
+    for piece in pieces:
+        print(f"  {piece.net:5s} {piece.what:26s} {1000 * piece.ohms:8.1f} mohm")
+    print(f"electrode path wiring in the top cell: {path_ohms(pieces):.3f} ohm")
+    return [*dac_cells, *bridge_cells, cell]
+
+
 PORTS = {
     "sink_dac": ["sink", "iref", "code5", "code4", "code3", "code2", "code1", "code0",
                  "vdd5", "vdd18", "vss"],
@@ -194,10 +208,11 @@ PORTS = {
     "hbridge": ["e1", "e2", "sink", "top_e1", "top_e2", "bot_e1", "bot_e2", "vdd5", "vdd18", "vss"],
     "matched_pair": ["drain_a", "gate_a", "drain_b", "gate_b", "source", "well"],
     "bias_route": ["bias", "vss"],
+    "stim_channel": CHANNEL_PORTS,
 }
 
 BUILDERS = {"mirror_array": build_mirror_array, "tap_ring": build_tap_ring,
             "nwell_ring": build_nwell_ring, "sink_dac": build_sink_dac,
             "level_shifter": build_level_shifter, "switch_quad": build_switch_quad,
             "hbridge": build_hbridge, "matched_pair": build_matched_pair,
-            "bias_route": build_bias_route}
+            "bias_route": build_bias_route, "stim_channel": build_stim_channel}

@@ -240,7 +240,13 @@ def sink_dac(sizes, shapes, array, name="sink_dac"):
         tcl.paint("m3", vspan(channel.y[net], top, x_pin, PIN))
         pins[net] = ("metal3", Rect(x_pin - PIN / 2, top - PIN, x_pin + PIN / 2, top))
     pins[BIAS] = ("metal2", Rect(leg_x - ROUTE_WIDTH / 2, top - PIN, leg_x + ROUTE_WIDTH / 2, top))
-    tcl.paint("m3", Rect(vss_left.x1, vss_left.y2 - 0.1, vss_left.x2, top))
+    vss_column = Rect(vss_left.x1, vss_left.y2 - 0.1, vss_left.x2, top)
+    tcl.paint("m3", vss_column)
     pins["vss"] = ("metal3", Rect(vss_left.x1, top - PIN, vss_left.x2, top))
+
+    # Keep the whole metal 3 of the sink riser and the vss column, where the channel lands its straps
+    x_sink = riser_x["sink"]
+    points = {"sink_riser": ("metal3", vspan(channel.y["sink"], top, x_sink, PIN)),
+              "vss_column": ("metal3", vss_column)}
     outline = Rect(min(array.outline.x1, ring.x1), array.outline.y1, max(array.outline.x2, ring.x2), top)
-    return Cell(tcl, outline, pins), hookups
+    return Cell(tcl, outline, pins, points), hookups

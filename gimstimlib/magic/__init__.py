@@ -123,6 +123,13 @@ class Tcl:
             half = (size or rules.CONTACT_SIZE[kind]) / 2
             self.contact(kind, Rect(x - half, y - half, x + half, y + half))
 
+    def via_array(self, rect, bottom, top):
+        """Fill rect with cuts from one metal up to another, each metal kept inside rect."""
+        order = rules.METAL_ORDER
+        for lower in order[order.index(bottom):order.index(top)]:
+            kind = rules.VIA_ABOVE[lower]
+            self.contact(kind, rect.grown(-max(rules.ENCLOSURE[kind])))
+
     def label(self, text, layer, rect, port=None, direction=None):
         """Label a net; a port number makes it a pin of the cell."""
         self.add(f"box {rect.text()}")

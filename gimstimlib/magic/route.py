@@ -8,10 +8,15 @@ RISER_WIDTH = 0.6
 
 
 class Channel:
-    """Horizontal metal 2 tracks, one per net, that device strips drop onto."""
+    """Horizontal tracks, one per net, on metal 2 unless told otherwise, that device strips drop onto.
 
-    def __init__(self, tcl, y0, tracks, space=SPACE):
+    Each track runs overhang past the farthest point that reaches it.
+    """
+
+    def __init__(self, tcl, y0, tracks, space=SPACE, layer="m2", overhang=0.2):
         self.tcl = tcl
+        self.layer = layer
+        self.overhang = overhang
         self.y, self.width, self.spans = {}, {}, {}
         cursor = y0 + space / 2
         for net, width in tracks:
@@ -62,9 +67,17 @@ class Channel:
         self.join(net, x, "m3")
         self.tcl.paint("m3", vspan(self.y[net], y_end, x, width))
 
+    def strap(self, net, x, y_end, width, layer="m4"):
+        """Run a wide vertical strap on a higher metal from the track to y_end, joined by a cut array."""
+        y, track = self.y[net], self.width[net]
+        self.tcl.paint(layer, vspan(y - track / 2 if y_end > y else y + track / 2, y_end, x, width))
+        self.tcl.via_array(Rect(x - width / 2, y - track / 2, x + width / 2, y + track / 2), self.layer, layer)
+        self.reach(net, x - width / 2 + self.overhang)
+        self.reach(net, x + width / 2 - self.overhang)
+
     def draw(self):
         for net, (low, high) in self.spans.items():
-            self.tcl.paint("m2", hspan(low - 0.2, high + 0.2, self.y[net], self.width[net]))
+            self.tcl.paint(self.layer, hspan(low - self.overhang, high + self.overhang, self.y[net], self.width[net]))
 
 
 def jumper(pad, y_top, width=0.5):

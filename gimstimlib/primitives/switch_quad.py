@@ -14,9 +14,6 @@ CURRENT = 504e-6
 WIRE_LIMIT = {"m1": 2.8e-3, "m2": 2.8e-3, "m3": 6.8e-3}
 CUT_LIMIT = {"via1": 0.29e-3, "via2": 0.48e-3}
 
-# Cut border, size and spacing of Magic's contact arrays (squares-grid in the kit's tech file)
-CUT_GRID = {"via1": (0.055, 0.15, 0.17), "via2": (0.04, 0.2, 0.2)}
-
 # Metal 2 tracks: 5.6 mA at 2.8 mA/um; the width keeps each under an ohm from riser to far strip
 TRACK_WIDTH = 2.0
 
@@ -51,20 +48,6 @@ SWITCHES = (("xtop_e1", "top", "vdd5", "e1", "gate_top_e1"),
 
 # Channel tracks from the bottom up, the electrodes nearest the devices
 TRACKS = ("vdd5", "sink", "e2", "e1")
-
-
-def cut_length(kind, count):
-    """Length of a contact area that holds count cuts in a line."""
-    border, size, space = CUT_GRID[kind]
-    if count < 1:
-        raise ValueError(f"a {kind} area needs at least one cut")
-    return round(2 * border + count * size + (count - 1) * space, 3)
-
-
-def cut_count(kind, length):
-    """Cuts that fit in a line along a contact area of the given length."""
-    border, size, space = CUT_GRID[kind]
-    return max(0, int((length - 2 * border + space) / (size + space) + 1e-9))
 
 
 def current_margins(current=CURRENT, strips=None):
@@ -130,7 +113,7 @@ def switch_quad(sizes, shapes, name="switch_quad", current=CURRENT):
         placed.append((source, drain, gate, shape.at(x, row_y)))
 
     # Drop every strip to its track through a column of via1 cuts
-    via_height = cut_length("via1", STRIP_CUTS)
+    via_height = rules.cut_length("via1", STRIP_CUTS)
     for source, drain, _, shape in placed:
         for index, strip in enumerate(shape.strips):
             net = source if index % 2 == 0 else drain
@@ -163,7 +146,7 @@ def switch_quad(sizes, shapes, name="switch_quad", current=CURRENT):
     # Lift each track to metal 3 in the middle of its span
     risers = {}
     columns, rows = RISER_CUTS
-    cut_width, cut_height = cut_length("via2", columns), cut_length("via2", rows)
+    cut_width, cut_height = rules.cut_length("via2", columns), rules.cut_length("via2", rows)
     for net in TRACKS:
         low, high = channel.spans[net]
         x = snap((low + high) / 2)
@@ -184,10 +167,11 @@ def switch_quad(sizes, shapes, name="switch_quad", current=CURRENT):
         raise ValueError(f"risers too close: {risers}")
 
     # Run the risers down to the bottom edge
-    pins = {}
+    pins, points = {}, {}
     for net in TRACKS:
         x = risers[net]
-        tcl.paint("m3", vspan(bottom_y, channel.y[net] + cut_height / 2 + 0.05, x, RISER_WIDTH))
+        points[f"{net}_riser"] = ("metal3", vspan(bottom_y, channel.y[net] + cut_height / 2 + 0.05, x, RISER_WIDTH))
+        tcl.paint("m3", points[f"{net}_riser"][1])
         pins[net] = ("metal3", Rect(x - RISER_WIDTH / 2, bottom_y, x + RISER_WIDTH / 2, bottom_y + PIN))
 
     # Run the gates up to the top edge
@@ -199,10 +183,11 @@ def switch_quad(sizes, shapes, name="switch_quad", current=CURRENT):
     vss_x = risers["vss"]
     side_y = ring.y1 + rules.TAP_WIDTH / 2
     for kind in ("via1", "via2"):
-        half = cut_length(kind, VSS_CUTS) / 2
+        half = rules.cut_length(kind, VSS_CUTS) / 2
         depth = rules.CONTACT_SIZE[kind] / 2
         tcl.contact(kind, Rect(vss_x - half, side_y - depth, vss_x + half, side_y + depth))
-    tcl.paint("m3", vspan(bottom_y, side_y + 0.3, vss_x, RISER_WIDTH))
+    points["vss_riser"] = ("metal3", vspan(bottom_y, side_y + 0.3, vss_x, RISER_WIDTH))
+    tcl.paint("m3", points["vss_riser"][1])
     pins["vss"] = ("metal3", Rect(vss_x - RISER_WIDTH / 2, bottom_y, vss_x + RISER_WIDTH / 2, bottom_y + PIN))
     outline = Rect(ring.x1, bottom_y, ring.x2, top_y)
-    return Cell(tcl, outline, pins)
+    return Cell(tcl, outline, pins, points)
