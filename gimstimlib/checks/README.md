@@ -65,3 +65,29 @@ The check cannot decide in these cases.
 ### Tests
 
 tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, netlists with and without the checked cell and its ports, and every input that must exit 2.
+
+## Compliance figures
+
+`gimstimlib/checks/compliance.py` is the post script of the compliance bench (benches/compliance.sp). signoff starts it after each run of the deck, from the project's root, as `python3 -m gimstimlib.checks.compliance`. It reads `compliance.txt` in `$SIGNOFF_DIR`, or the file that `--data` names, and prints the figures below. The deck itself prints `fs_droop_meas_pct`, the same spread from ngspice's meas, and the MSB branch margins.
+
+### Input
+
+The deck writes the file with wrdata under `wr_singlescale` and `wr_vecnames`. The first line must read `v-sweep sink current`, and each further line holds three finite numbers: the forced voltage, the sink node voltage and the electrode current (-i(vmeter)). The forced voltage must start at 0 V and rise in equal steps, so that a lost or moved line is found. The file must end with a line end, so that a file cut inside its last number is refused.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| fs_droop_pct | 100 (Imax - Imin) / Imax over the points with the sink node at or above 0.8 V; the fs_droop row holds it at 1 % |
+| droop_06_pct | The same over the points at or above 0.6 V |
+| droop_25_pct | The same over the points from 0.8 V to 2.5 V, both ends included |
+| sink_low_v, sink_top_v | Lowest and highest sink node voltage of the sweep |
+| points_in_range | Points at or above 0.8 V |
+
+### Exit status
+
+The script exits 0 when it printed the figures. It exits 2 and prints one line starting with `compliance: cannot decide:` on standard error, and no figure, when the file is missing, empty, cut short or garbled, when the sweep is out of step, when the sink node never reaches 0.8 V or 0.6 V, when fewer than 20 points lie at or above 0.8 V, or when the largest current is not positive.
+
+### Tests
+
+tests/test_compliance.py runs the script on the cases in tests/cases/compliance/, which `make_cases.py` there writes: 19 and 20 points in range, a lowest sink node just above and just below 0.8 V and 0.6 V, spreads of 0.99 % and 1.01 %, the largest current first and last, a point just inside and just outside each of the 0.6 V, 0.8 V and 2.5 V bounds, and every bad file above. It also holds the deck's replica devices to one finger of the unit and of the MSB cascode in gimstimlib/sizing, and runs the bench at tt on the schematic. There the two spreads must agree within 0.01 %, and the mirror margin and cascode Vdsat must lie within 2 mV of the sizing study's tt figures (0.104 V and 0.155 V).
