@@ -33,7 +33,7 @@ Findings of the design review
      - major
      - At ff, 85 C, 5.5 V a reference hung from vdd5 reads 21 uA against 13 uA drawn.
      - The reference comes from its own bench source and each source is counted once. The bias stack with its p-channel leg is budgeted at 6 uA.
-     - The sizing study (``make sizing``) measures the sink DAC's bias stack at all 23 corners. Its worst case is 4.31 uA at sf, -40 C, vdd5 at +10 %, and 4.20 uA at ff, 85 C, 5.5 V. The quiescent bench is not built yet (release:bench:quiescent).
+     - The quiescent bench (benches/quiescent.sp) counts the vdd5 pin less the electrode current, the vdd18 pin and the reference source once each, and prints each branch. In the 23-corner run on the schematic (``signoff sim signoff/stim_channel.toml quiescent --schematic --samples 0``) it reads 12.87 uA at ff, 85 C, 5.5 V: 4.68 uA on vdd5, 0.19 uA on vdd18 and 8 uA from the reference, against the hand sum of 8 uA, at most 6 uA and under 1 uA. tests/test_quiescent.py compares the branches at tt with the reference and with the sizing study's bias stack. The sizing study (``make sizing``) measures the sink DAC's bias stack at all 23 corners. Its README gives a worst case of 4.31 uA at sf, -40 C, vdd5 at +10 %, and 4.20 uA at ff, 85 C, 5.5 V. Its run at a137d6b printed 4.06 uA at tt and a worst case of 4.82 uA at ff, -40 C, both rails at +10 % (4.67 uA at ff, 85 C, +10 %).
    * - 4
      - Bench drivers at a fixed 1.8 V hid the vdd18 corners
      - major
