@@ -5,7 +5,6 @@ Quiescent current of the channel, idle and one full-scale pulse
 * Sequencer stimulus at full scale
 .include $ROOT/benches/sequencer.sp
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
-.param amplitude = 63
 
 * Load of the pulse bench
 xload load e2 load_3k7
