@@ -13,10 +13,10 @@ SIZES = BRIDGE_SIZES.shifter
 
 # Device outlines and metal 1 terminals as a probe of Magic's generators gave them
 SHAPES = {
-    SIZES.input_n: Shape(0.73, 1.57, [Rect(0.22, 1.29, 0.51, 1.52)],
-                         [Rect(0.03, 0.13, 0.26, 1.13), Rect(0.47, 0.13, 0.7, 1.13)]),
-    SIZES.input_p: Shape(1.09, 2.81, [Rect(0.4, 2.515, 0.69, 2.745)],
-                         [Rect(0.21, 0.31, 0.44, 2.31), Rect(0.65, 0.31, 0.88, 2.31)]),
+    SIZES.input_n: Shape(1.08, 1.57, [Rect(0.31, 1.29, 0.77, 1.52)],
+                         [Rect(0.03, 0.13, 0.26, 1.13), Rect(0.82, 0.13, 1.05, 1.13)]),
+    SIZES.input_p: Shape(1.44, 2.81, [Rect(0.49, 2.515, 0.95, 2.745)],
+                         [Rect(0.21, 0.31, 0.44, 2.31), Rect(1.0, 0.31, 1.23, 2.31)]),
     SIZES.pull_down: Shape(1.08, 5.57, [Rect(0.31, 5.29, 0.77, 5.52)],
                            [Rect(0.03, 0.13, 0.26, 5.13), Rect(0.82, 0.13, 1.05, 5.13)]),
     SIZES.pull_up: Shape(2.94, 1.23, [Rect(0.49, 0.935, 2.45, 1.165)],

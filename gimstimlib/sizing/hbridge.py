@@ -30,8 +30,12 @@ BRIDGE_SIZES = BridgeSizes(
     top=Transistor("pfet_g5v0d10v5", 10.0, 0.5, 10),
     bottom=Transistor("nfet_g5v0d10v5", 5.0, 0.5, 8),
     shifter=ShifterSizes(
-        input_n=Transistor("nfet_01v8", 1.0, 0.15),
-        input_p=Transistor("pfet_01v8", 2.0, 0.15),
+        # The input inverter has 0.5 um gates, as the bench drivers do. With 0.15 um
+        # gates the nfet_01v8 at ff and tt, -40 C failed Newton, and every op point of
+        # the extracted channel fell back to gmin stepping (85 s of CPU for one
+        # compliance sweep at tt_cold_high instead of 8 s).
+        input_n=Transistor("nfet_01v8", 1.0, 0.5),
+        input_p=Transistor("pfet_01v8", 2.0, 0.5),
         pull_down=Transistor("nfet_g5v0d10v5", 5.0, 0.5),
         pull_up=Transistor("pfet_g5v0d10v5", 0.42, 2.0),
         output_n=Transistor("nfet_g5v0d10v5", 5.0, 0.5),
