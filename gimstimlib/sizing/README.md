@@ -91,8 +91,8 @@ The bridge has two top switches (pfet_g5v0d10v5) from vdd5 to e1 and e2, and two
 |---|---|---|---|---|---|
 | top switch (xtop_e1, xtop_e2) | pfet_g5v0d10v5 | 10.0 | 0.5 | 10 | 2 |
 | bottom switch (xbot_e1, xbot_e2) | nfet_g5v0d10v5 | 5.0 | 0.5 | 8 | 2 |
-| input inverter n (inn) | nfet_01v8 | 1.0 | 0.15 | 1 | 1 per shifter |
-| input inverter p (inp) | pfet_01v8 | 2.0 | 0.15 | 1 | 1 per shifter |
+| input inverter n (inn) | nfet_01v8 | 1.0 | 0.5 | 1 | 1 per shifter |
+| input inverter p (inp) | pfet_01v8 | 2.0 | 0.5 | 1 | 1 per shifter |
 | pull-down (pd, pdb) | nfet_g5v0d10v5 | 5.0 | 0.5 | 1 | 2 per shifter |
 | pull-up (pu, pub) | pfet_g5v0d10v5 | 0.42 | 2.0 | 1 | 2 per shifter |
 | output inverter n (outn) | nfet_g5v0d10v5 | 5.0 | 0.5 | 1 | 1 per shifter |
@@ -135,7 +135,7 @@ The plan sets the drop budget at ss, 85 C, vdd5 4.5 V (ss_hot_low) and the ratio
 
 ### Results
 
-These figures come from the `make sizing` run made with the commit that added this section. The output stage took 44.9 s of ngspice CPU time there, one run at a time. The committed BRIDGE_SIZES meet every target.
+These figures come from the `make sizing` run made with the commit that gave the shifter's input inverter 0.5 um gates. The output stage took 61.8 s of ngspice CPU time there, one run at a time, beside other simulations on the machine. The committed BRIDGE_SIZES meet every target.
 
 | Figure | Value | Corner |
 |---|---|---|
@@ -144,43 +144,45 @@ These figures come from the `make sizing` run made with the commit that added th
 | Shifter ratio | 6.63 | fs_cold_split, the lowest |
 | Shifter ratio with vdd18 100 mV lower | 5.30 | fs_cold_split, the lowest |
 | Lowest flipping vdd18 | 1.05 V (1.04 V does not flip) | fs, -40 C, vdd5 5.5 V |
-| Worst on-delay | 3.70 ns, top_e1 | ss_hot_low |
-| Worst off-delay | 3.41 ns, bot_e2 | ss_hot_low |
-| Worst on-delay difference | 0.03 ns | ss_cold_low |
+| Worst on-delay | 3.60 ns, top_e1 | ss_hot_low |
+| Worst off-delay | 3.62 ns, bot_e1 | ss_hot_low |
+| Worst on-delay difference | 0.02 ns | tt_cold_low |
 
 The same run at every corner. Top and bottom delays are the later of the e1 and e2 switches.
 
 | Corner | Top drop mV | Bottom drop mV | Ratio | Ratio, step | On top ns | On bottom ns | Off top ns | Off bottom ns | Cathodic on ns | Anodic on ns | On difference ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25.7 | 24.7 | 14.68 | 12.80 | 2.57 | 0.30 | 0.38 | 2.37 | 2.57 | 2.56 | 0.010 |
-| tt_cold_low | 22.4 | 21.3 | 12.22 | 10.13 | 2.37 | 0.35 | 0.45 | 2.13 | 2.37 | 2.36 | 0.004 |
-| tt_cold_high | 20.1 | 19.1 | 13.86 | 12.37 | 1.97 | 0.24 | 0.33 | 1.80 | 1.97 | 1.97 | 0.002 |
-| tt_hot_low | 31.5 | 32.0 | 14.50 | 12.28 | 3.26 | 0.38 | 0.50 | 3.02 | 3.26 | 3.26 | 0.000 |
-| tt_hot_high | 28.0 | 27.7 | 15.90 | 14.27 | 2.69 | 0.27 | 0.39 | 2.49 | 2.69 | 2.69 | 0.003 |
-| ss_cold_low | 23.3 | 22.1 | 12.42 | 10.09 | 2.64 | 0.39 | 0.49 | 2.45 | 2.64 | 2.61 | 0.030 |
-| ss_cold_high | 20.8 | 19.7 | 14.70 | 13.00 | 2.22 | 0.25 | 0.36 | 2.08 | 2.22 | 2.21 | 0.006 |
-| ss_hot_low | 32.8 | 33.5 | 14.68 | 12.26 | 3.70 | 0.42 | 0.57 | 3.41 | 3.70 | 3.70 | 0.004 |
-| ss_hot_high | 28.9 | 28.9 | 16.71 | 14.89 | 3.03 | 0.30 | 0.42 | 2.85 | 3.03 | 3.03 | 0.005 |
-| ff_cold_low | 21.5 | 20.5 | 12.15 | 10.25 | 2.12 | 0.31 | 0.45 | 2.03 | 2.12 | 2.12 | 0.002 |
-| ff_cold_high | 19.4 | 18.5 | 13.31 | 11.96 | 1.81 | 0.23 | 0.30 | 1.61 | 1.81 | 1.80 | 0.002 |
-| ff_hot_low | 30.3 | 30.5 | 14.49 | 12.43 | 2.87 | 0.34 | 0.44 | 2.68 | 2.87 | 2.87 | 0.001 |
-| ff_hot_high | 27.0 | 26.6 | 15.40 | 13.91 | 2.40 | 0.25 | 0.35 | 2.25 | 2.39 | 2.40 | 0.003 |
-| sf_cold_low | 23.0 | 20.6 | 15.42 | 13.18 | 2.33 | 0.33 | 0.42 | 2.18 | 2.32 | 2.33 | 0.008 |
-| sf_cold_high | 20.6 | 18.6 | 16.24 | 14.67 | 1.94 | 0.21 | 0.33 | 1.77 | 1.94 | 1.94 | 0.003 |
-| sf_hot_low | 32.5 | 30.8 | 18.01 | 15.61 | 3.20 | 0.35 | 0.50 | 2.96 | 3.19 | 3.20 | 0.009 |
-| sf_hot_high | 28.6 | 26.9 | 18.56 | 16.84 | 2.63 | 0.26 | 0.39 | 2.48 | 2.63 | 2.63 | 0.001 |
-| fs_cold_low | 21.7 | 22.0 | 9.35 | 7.43 | 2.37 | 0.38 | 0.51 | 2.23 | 2.37 | 2.36 | 0.005 |
-| fs_cold_high | 19.7 | 19.6 | 11.67 | 10.24 | 1.98 | 0.25 | 0.33 | 1.76 | 1.97 | 1.98 | 0.004 |
-| fs_hot_low | 30.7 | 33.3 | 11.37 | 9.35 | 3.28 | 0.43 | 0.52 | 2.99 | 3.28 | 3.28 | 0.004 |
-| fs_hot_high | 27.3 | 28.6 | 13.46 | 11.91 | 2.71 | 0.30 | 0.39 | 2.51 | 2.71 | 2.71 | 0.004 |
-| sf_cold_split | 20.6 | 18.6 | 10.63 | 9.11 | 2.02 | 0.34 | 0.44 | 1.84 | 2.02 | 2.02 | 0.005 |
-| fs_cold_split | 19.7 | 19.6 | 6.63 | 5.30 | 2.06 | 0.42 | 0.54 | 1.91 | 2.05 | 2.06 | 0.001 |
+| tt | 25.7 | 24.7 | 14.68 | 12.80 | 2.52 | 0.31 | 0.58 | 2.53 | 2.52 | 2.52 | 0.003 |
+| tt_cold_low | 22.4 | 21.3 | 12.22 | 10.13 | 2.32 | 0.38 | 0.71 | 2.39 | 2.32 | 2.29 | 0.023 |
+| tt_cold_high | 20.1 | 19.1 | 13.86 | 12.37 | 1.93 | 0.24 | 0.47 | 1.94 | 1.93 | 1.93 | 0.004 |
+| tt_hot_low | 31.5 | 32.0 | 14.50 | 12.28 | 3.13 | 0.40 | 0.76 | 3.25 | 3.13 | 3.13 | 0.002 |
+| tt_hot_high | 28.0 | 27.7 | 15.90 | 14.27 | 2.62 | 0.29 | 0.54 | 2.66 | 2.62 | 2.62 | 0.002 |
+| ss_cold_low | 23.3 | 22.1 | 12.42 | 10.09 | 2.60 | 0.41 | 0.78 | 2.75 | 2.59 | 2.60 | 0.004 |
+| ss_cold_high | 20.8 | 19.7 | 14.70 | 13.00 | 2.18 | 0.26 | 0.48 | 2.13 | 2.17 | 2.18 | 0.005 |
+| ss_hot_low | 32.8 | 33.5 | 14.68 | 12.26 | 3.60 | 0.44 | 0.83 | 3.62 | 3.60 | 3.60 | 0.003 |
+| ss_hot_high | 28.9 | 28.9 | 16.71 | 14.89 | 2.97 | 0.31 | 0.58 | 2.97 | 2.97 | 2.96 | 0.004 |
+| ff_cold_low | 21.5 | 20.5 | 12.15 | 10.25 | 2.15 | 0.34 | 0.67 | 2.20 | 2.15 | 2.15 | 0.001 |
+| ff_cold_high | 19.4 | 18.5 | 13.31 | 11.96 | 1.75 | 0.23 | 0.43 | 1.70 | 1.75 | 1.74 | 0.004 |
+| ff_hot_low | 30.3 | 30.5 | 14.49 | 12.43 | 2.84 | 0.36 | 0.69 | 2.91 | 2.84 | 2.83 | 0.001 |
+| ff_hot_high | 27.0 | 26.6 | 15.40 | 13.91 | 2.37 | 0.26 | 0.50 | 2.37 | 2.37 | 2.36 | 0.002 |
+| sf_cold_low | 23.0 | 20.6 | 15.42 | 13.18 | 2.33 | 0.34 | 0.76 | 2.56 | 2.31 | 2.33 | 0.013 |
+| sf_cold_high | 20.6 | 18.6 | 16.24 | 14.67 | 1.91 | 0.21 | 0.45 | 1.90 | 1.91 | 1.90 | 0.003 |
+| sf_hot_low | 32.5 | 30.8 | 18.01 | 15.61 | 3.09 | 0.36 | 0.76 | 3.16 | 3.08 | 3.09 | 0.005 |
+| sf_hot_high | 28.6 | 26.9 | 18.56 | 16.84 | 2.59 | 0.26 | 0.54 | 2.62 | 2.59 | 2.59 | 0.002 |
+| fs_cold_low | 21.7 | 22.0 | 9.35 | 7.43 | 2.37 | 0.42 | 0.79 | 2.49 | 2.37 | 2.35 | 0.019 |
+| fs_cold_high | 19.7 | 19.6 | 11.67 | 10.24 | 1.95 | 0.26 | 0.46 | 1.87 | 1.94 | 1.95 | 0.003 |
+| fs_hot_low | 30.7 | 33.3 | 11.37 | 9.35 | 3.20 | 0.45 | 0.76 | 3.20 | 3.20 | 3.19 | 0.011 |
+| fs_hot_high | 27.3 | 28.6 | 13.46 | 11.91 | 2.65 | 0.32 | 0.55 | 2.65 | 2.65 | 2.65 | 0.002 |
+| sf_cold_split | 20.6 | 18.6 | 10.63 | 9.11 | 2.01 | 0.37 | 0.79 | 2.22 | 2.01 | 2.01 | 0.005 |
+| fs_cold_split | 19.7 | 19.6 | 6.63 | 5.30 | 2.08 | 0.46 | 0.82 | 2.19 | 2.08 | 2.07 | 0.010 |
 
 tests/test_output_stage.py compares the drop at tt with 504 uA over the slope of each switch's Id-Vds curve at zero Vds, from a separate simulation at the same bias. Its run gave 25.70 mV against 25.58 mV for the top switch and 24.74 mV against 24.54 mV for the bottom switch.
 
 ### Notes
 
 The slow edges are the top switch's on-edge and the bottom switch's off-edge. In both, the weak long-channel pull-up raises a latch node and the output inverter's gate with it. The other edges follow a pull-down and take under 0.6 ns from the enable pin.
+
+The input inverter has 0.5 um gates. With 0.15 um gates the nfet_01v8 failed Newton at the cold corners of ff and tt, and every operating point of the extracted channel fell back to gmin stepping, so that one compliance sweep at tt_cold_high took 85 s of CPU instead of 8 s. The longer gates moved the worst on-delay from 3.70 ns to 3.60 ns and the worst off-delay from 3.41 ns to 3.62 ns.
 
 The pull-up sets both the ratio and the slow edges. In a trial deck at fs_cold_split it carried 57 uA at the flip point against 378 uA in the pull-down, which is why the ratio and the lowest flipping vdd18 have wide margins.
 
