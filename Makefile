@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc clean
 
 all: signoff
 
@@ -61,6 +61,21 @@ mc: netlists $(if $(EXTRACTED),layout)
 	@for corner in $(MC_CORNERS); do \
 	    echo "== make mc: dnl at $$corner, $(MC_CORNER_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
 	    signoff sim signoff/stim_channel.toml dnl --corner $$corner --samples $(MC_CORNER_SAMPLES) $(MC_NETLIST) || exit 1; \
+	done
+
+# Each channel bench once at tt with the channel's wiring resistance, beside
+# the capacitance-only run that signs it off, outside CI
+RC_BENCHES := compliance quiescent
+rc: layout netlists sequencer
+	@mkdir -p build/rc
+	@for bench in $(RC_BENCHES); do \
+	    echo "== make rc: $$bench at tt, capacitance only"; \
+	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 --out build/rc/$$bench.c \
+	        > build/rc/$$bench.c.txt || exit 1; \
+	    echo "== make rc: $$bench at tt, with wiring resistance"; \
+	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 -D channel_parasitics=rc \
+	        --out build/rc/$$bench.rc > build/rc/$$bench.rc.txt || exit 1; \
+	    $(PYTHON) -m gimstimlib.compare $$bench build/rc/$$bench.c.txt build/rc/$$bench.rc.txt || exit 1; \
 	done
 
 # Sizing study

@@ -63,6 +63,17 @@ meas dc cascode_source_v find v(xdut.xdac.c5) when v(xdut.sink)=$&sink_limit fal
 meas dc vcasc_v find v(xdut.xdac.vcasc) when v(xdut.sink)=$&sink_limit fall=1
 meas dc mirror_gate_v find v(iref) when v(xdut.sink)=$&sink_limit fall=1
 
+* Drops from the channel's pins to the sink node at the 0.8 V crossing. On
+* the capacitance-only netlist they are the switches' own, and `make rc`
+* reads the wiring's share as the rise with wiring resistance.
+let top_path = v(vdd5) - v(e2)
+let bottom_path = v(e1) - v(xdut.sink)
+meas dc top_path_v find top_path when v(xdut.sink)=$&sink_limit fall=1
+meas dc bottom_path_v find bottom_path when v(xdut.sink)=$&sink_limit fall=1
+let top_path_mv = top_path_v * 1000
+let bottom_path_mv = bottom_path_v * 1000
+print top_path_mv bottom_path_mv
+
 * Set the replicas there and read their Vdsat
 alter vmirror_drain dc = $&mirror_drain_v
 alter vmirror_gate dc = $&mirror_gate_v

@@ -20,6 +20,9 @@ BRIDGE_GAP = 0.5
 STRAP_WIDTH = {"vdd5": 4.0, "e1": 4.0, "e2": 4.0, "sink": 4.0, "vss": 2.0}
 DAC_VSS_LANDING = 8.0
 
+# Most that the top cell's wiring may add to the electrode path (plan, Channel assembly)
+WIRING_BUDGET = 5.0
+
 PIN = 0.6
 PIN_LENGTH = 1.0
 TOP_STRIP = 1.5
@@ -177,6 +180,8 @@ def stim_channel(dac, bridge, name="stim_channel"):
                          strap_y + VDD18_STRAP / 2))
     tcl.via_stack(dac_vdd18.cx, strap_y, "m2", "m3")
 
+    if path_ohms(pieces) > WIRING_BUDGET:
+        raise ValueError(f"the electrode path's wiring is {path_ohms(pieces):.2f} ohm, over {WIRING_BUDGET:g} ohm")
     outline = Rect(dac.outline.x1, dac.outline.y1, dac.outline.x2, top)
     return Cell(tcl, outline, pins), pieces
 

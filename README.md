@@ -1,6 +1,6 @@
 # gimstimlib
 
-gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The design review table is doc/design_review.rst, and the sizing study is described in gimstimlib/sizing/README.md.
+gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. The channel cell stim_channel places the signed-off sink_dac and hbridge cells as instances and wires them. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The design review table is doc/design_review.rst, and the sizing study is described in gimstimlib/sizing/README.md.
 
 ## Commands
 
@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout, renders every schematic and compiles the sequencer for d_cosim into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL bench through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL bench through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 
@@ -35,12 +35,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|
 | gimstimlib/magic/ | Magic Tcl writer, device probing, routing channel |
 | gimstimlib/primitives/ | One generator per primitive: mirror_array, matched_pair, tap_ring, nwell_ring, bias_route, level_shifter, switch_quad |
-| gimstimlib/cells/ | Cell assembly: sink_dac, hbridge and the stand-alone primitive cells |
+| gimstimlib/cells/ | Cell assembly: sink_dac, hbridge, stim_channel and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
 | gimstimlib/checks/ | The project's own checks. The DAC model check runs as the DNL bench's post script. The guard-ring and bias-shield rules are described in gimstimlib/checks/README.md |
 | rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
-| benches/ | ngspice decks that signoff runs |
+| benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
 | doc/ | Design review table |
 | tests/ | pytest suite, own inputs in tests/cases/, planted faults in tests/faults/, sequencer testbenches in tests/rtl/ |

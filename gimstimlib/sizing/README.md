@@ -23,7 +23,7 @@ Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a th
 
 ### Steps
 
-The sink DAC part makes seven ngspice runs and prints the tables below. It took 10.9 s of ngspice CPU time in the `make sizing` run with the 23 corners of the locked limits.
+The sink DAC part makes seven ngspice runs and prints the tables below. It took 14.3 s of ngspice CPU time in the `make sizing` run made after the channel was assembled, with the 23 corners of the locked limits.
 
 | Step | Deck | Result |
 |---|---|---|
@@ -57,9 +57,9 @@ The headroom figures come from the operating point of each bit at code 63. Mirro
 | Unit sigma_u (100 pairs) | 0.93 %, 90 % interval 0.83 % to 1.05 % |
 | Unit Vgs - Vth at 8 uA, tt | 0.237 V |
 | Full-scale current at tt | 503.9 uA |
-| Worst mirror margin | 0.078 V, fs, -40 C, both rails -10 % |
-| Worst left of 0.8 V | 0.216 V, ss, 85 C, both rails +10 % |
-| Worst bias stack current | 4.31 uA, sf, -40 C, vdd5 +10 % (4.20 uA at ff, 85 C, +10 %) |
+| Worst mirror margin | 0.079 V, fs, -40 C, both rails -10 % |
+| Worst left of 0.8 V | 0.177 V, ff, 85 C, both rails +10 % |
+| Worst bias stack current | 4.82 uA, ff, -40 C, both rails +10 % (4.06 uA at tt) |
 
 Sink headroom of the MSB branch at full scale, sink at 0.8 V:
 
@@ -69,7 +69,7 @@ Sink headroom of the MSB branch at full scale, sink at 0.8 V:
 | Mirror margin Vds - Vdsat | 0.104 | 0.117 | 0.100 |
 | Code switch drop | 0.009 | 0.017 | 0.009 |
 | Cascode Vdsat | 0.155 | 0.186 | 0.124 |
-| Left of 0.8 V | 0.314 | 0.228 | 0.389 |
+| Left of 0.8 V | 0.315 | 0.228 | 0.389 |
 
 ### Notes
 
