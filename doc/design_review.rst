@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, and the findings of the review of the bridge, sequencer and rule-check sections. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
+This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, and the findings of the review of the channel assembly and the channel benches. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -33,13 +33,13 @@ Findings of the design review
      - major
      - At ff, 85 C, 5.5 V a reference hung from vdd5 reads 21 uA against 13 uA drawn.
      - The reference comes from its own bench source and each source is counted once. The bias stack with its p-channel leg is budgeted at 6 uA.
-     - The quiescent bench (benches/quiescent.sp) counts the vdd5 pin less the electrode current, the vdd18 pin and the reference source once each, and prints each branch. In the 23-corner run on the schematic (``signoff sim signoff/stim_channel.toml quiescent --schematic --samples 0``) it reads 12.87 uA at ff, 85 C, 5.5 V: 4.68 uA on vdd5, 0.19 uA on vdd18 and 8 uA from the reference, against the hand sum of 8 uA, at most 6 uA and under 1 uA. tests/test_quiescent.py compares the branches at tt with the reference and with the sizing study's bias stack. The sizing study (``make sizing``) measures the sink DAC's bias stack at all 23 corners. Its README gives a worst case of 4.31 uA at sf, -40 C, vdd5 at +10 %, and 4.20 uA at ff, 85 C, 5.5 V. Its run at a137d6b printed 4.06 uA at tt and a worst case of 4.82 uA at ff, -40 C, both rails at +10 % (4.67 uA at ff, 85 C, +10 %).
+     - The quiescent bench (benches/quiescent.sp) runs idle and one full-scale pulse into 3.7 kOhm and 240 nF on the extracted stim_channel, and counts the vdd5 pin less the magnitude of the electrode current, the vdd18 pin and the reference source once each over windows that start 5 us after each state change. In the ``signoff run`` at 7ab9ea6 the row quiescent reads at most 12.79 uA, at ff_cold_high: 4.79 uA on vdd5, 11 pA on vdd18 and 8 uA from the reference, against the plan's 8 uA, at most 6 uA and under 1 uA. At ff, 85 C, 5.5 V it reads 12.66 uA. tests/test_quiescent.py compares the branches at tt with the reference and with the sizing study's bias stack (4.06 uA at tt, 4.82 uA at most, at ff, -40 C, both rails +10 %).
    * - 4
      - Bench drivers at a fixed 1.8 V hid the vdd18 corners
      - major
      - At ss, 85 C, vdd18 = 1.62 V a fixed 1.8 V drive understates the code switch resistance by 22 %.
      - Every bench drives the channel inputs through a pair of thin-oxide inverters on its own vdd18 rail.
-     - The DNL bench (benches/dnl.sp) drives every code bit this way at all 23 corners. The hbridge sf_cold_split run is not built yet (release:cell:hbridge).
+     - benches/driver.sp holds the inverter pair. The DNL, pulse and bridge benches and, through benches/channel.sp, every channel bench drive their inputs with it on the deck's vdd18 rail at all 23 corners. The bridge bench flips all four shifters at sf_cold_split and fs_cold_split on the extracted hbridge, and the output stage part of ``make sizing`` finds the lowest flipping vdd18 at fs, -40 C, vdd5 5.5 V to be 1.05 V. The sink DAC part prints the code switch drop, 0.017 V at ss, 85 C with both rails at -10 %.
    * - 5
      - The level_shifter_lag fault could not give a controlled lag
      - major
@@ -51,7 +51,7 @@ Findings of the design review
      - minor
      - At ss, 85 C, vdd5 = 4.5 V and a 0.8 V sink node the plan's allowances left 0.01 V to 0.07 V.
      - vcasc comes from a replica stack (diode xrd, replica switch xrs, unit-type device xrb) and the sizing study checks the headroom at ss, 85 C and ss, -40 C with both rails at -10 %.
-     - The sizing study leaves 0.228 V at ss, 85 C and 0.389 V at ss, -40 C for the MSB branch, with a mirror margin of at least 0.078 V at every corner. The compliance bench is not built yet (release:bench:compliance).
+     - The sizing study leaves 0.228 V at ss, 85 C and 0.389 V at ss, -40 C for the MSB branch, with a mirror margin of at least 0.079 V at every corner. The compliance bench (benches/compliance.sp) prints the MSB mirror and cascode Vds - Vdsat with the sink node of the extracted stim_channel at 0.8 V, from replica devices set to the DAC's node voltages there. In the ``signoff run`` at 7ab9ea6 the least mirror margin is 0.085 V (fs_cold_low) and the least cascode margin 0.185 V (ff_hot_high). tests/test_compliance.py holds the tt margins to the sizing study's within 2 mV.
    * - 7
      - The open interphase lasted 102 us
      - minor
@@ -63,7 +63,7 @@ Findings of the design review
      - minor
      - ext2spice may name the unpinned sink net after a subcell port.
      - A text label on the sink net in the channel's top cell.
-     - In sink_dac the sink is a port and keeps its name. The channel top cell is not built yet (release:cell:stim_channel).
+     - stim_channel carries a metal 4 label sink, with no port, on the strap between the two cells. tests/test_stim_channel.py extracts the channel with ``signoff extract`` and requires the net sink on the drains and sources of both the DAC's cascodes and the bottom switches. The compliance bench reads v(xdut.sink) on the extracted channel at all 23 corners.
 
 Cases of the second review
 --------------------------
@@ -111,7 +111,7 @@ Review of the bridge, sequencer and rule-check sections
      - major
      - In the kit's sections fs is the slow nfet with the fast pfet, so a shifter sized to a ratio of 3 at sf_cold_split has about 1.7 at fs with the same rails.
      - The locked limits gain fs_cold_split (fs, -40 C, vdd18 1.62 V, vdd5 5.5 V). The ratio budget is 3 there and above 2 with vdd18 100 mV lower.
-     - The sink DAC's rows (DNL, DAC model) and the sizing study run at all 23 corners, fs_cold_split among them. The output stage part of ``make sizing`` prints the shifter's pull-down to pull-up ratio at all 23 corners and with vdd18 100 mV lower. Its lowest values are 6.63 and 5.30, both at fs_cold_split, and the rendered shifter still flips there down to vdd18 = 1.05 V. The bridge bench (benches/bridge.sp, rows bridge_on_cathodic to bridge_on_skew) runs the extracted hbridge with its four shifters at all 23 corners, and every shifter flips at fs_cold_split with on-delays of 2.95 ns and 2.98 ns (``signoff sim signoff/stim_channel.toml bridge --corner fs_cold_split``).
+     - The sink DAC's rows (DNL, DAC model) and the sizing study run at all 23 corners, fs_cold_split among them. The output stage part of ``make sizing`` prints the shifter's pull-down to pull-up ratio at all 23 corners and with vdd18 100 mV lower. Its lowest values are 6.63 and 5.30, both at fs_cold_split, and the rendered shifter still flips there down to vdd18 = 1.05 V. The bridge bench (benches/bridge.sp, rows bridge_on_cathodic to bridge_on_skew) runs the extracted hbridge with its four shifters at all 23 corners, and every shifter flips at fs_cold_split with on-delays of 2.95 ns and 2.97 ns in the ``signoff run`` at 7ab9ea6.
    * - 10
      - The guard-ring rule would fail on the clean layout
      - major
@@ -129,10 +129,42 @@ Review of the bridge, sequencer and rule-check sections
      - minor
      - The code falls on the same edge as the enables, so the bridge's off-delay does not end the phase.
      - The budget is the difference of the two paths' on-delays, at most 20 ns.
-     - The output stage part of ``make sizing`` prints both paths' on-delays on the hbridge schematic at all 23 corners. They differ by at most 0.03 ns (ss_cold_low). The bridge bench holds the difference of the two paths' on-delays, measured to the electrode current, to 20 ns in the row bridge_on_skew on the extracted hbridge at all 23 corners. In ``signoff run`` it reads at most 0.061 ns (ff_cold_low).
+     - The output stage part of ``make sizing`` prints both paths' on-delays on the hbridge schematic at all 23 corners. They differ by at most 0.02 ns (tt_cold_low). The bridge bench holds the difference of the two paths' on-delays, measured to the electrode current, to 20 ns in the row bridge_on_skew on the extracted hbridge at all 23 corners. In the ``signoff run`` at 7ab9ea6 it reads -0.047 ns to +0.040 ns.
    * - 13
      - The CI budget left out the fault runs
      - minor
      - msb_short_unit and level_shifter_lag re-simulate a row at every corner.
      - The budget counts them, and each closing note gives the CI time on 2 cores.
      - The CI time on 2 cores is measured by .ci/run, which prints it.
+
+Review of the channel assembly and the channel benches
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - The CI budget gave the long channel benches half the CPU time they need
+     - major
+     - At about 8.5 s of CPU per simulated ms, a charge deck through each load's full sequence, a residual bench with its preset and reset cases and a quiescent deck through its shorting window add up to 49 min on 2 cores before any build.
+     - The charge deck stops 5 us after each load's anodic phase, the quiescent deck after the first pulse's anodic phase, and the preset and reset cases move to a recovery bench at five corners.
+     - The quiescent deck stops at 466 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. The charge, residual and recovery benches are not built yet (release:bench:charge, release:bench:residual).
+   * - 15
+     - One shorting window after a reset leaves 11 to 36 times the residual limit
+     - minor
+     - A reset at the end of a full cathodic phase leaves 0.336 V on 240 nF, and 1 ms of shorting leaves 114 mV. Code 38 into 10 kOhm leaves 180 mV.
+     - After a reset and at power-up the sequencer shorts for 5000 clock periods, which takes 0.486 V below 5 mV.
+     - Not built yet. rtl/sequencer.v still runs the 1000-period window after a reset, and tests/rtl/reset_tb.v checks that length. The longer window, its Icarus test and the recovery bench are held by release:bench:residual.
+   * - 16
+     - The cascodes' impact-ionisation current lifts the full-scale current when the sink node tops out near 4 V
+     - major
+     - At sf, -40 C, vdd5 5.5 V the sink node reaches 4.02 V and the current rises by 0.88 % against the 1 % row, while the spread from 0.8 V to 2.5 V is 0.15 %.
+     - The plan states the effect. The compliance bench prints the spread below 2.5 V and the highest sink voltage beside the row figure. The cure, bottom-switch gates driven about one threshold below vdd5, is the design step after the channel benches.
+     - The compliance bench on the extracted stim_channel at all 23 corners. In the ``signoff run`` at 7ab9ea6 fs_droop is at most 0.904 % (sf_cold_split, sink node up to 4.03 V), while droop_25_pct there is 0.155 % and at most 0.197 % at any corner (fs_cold_low). The charge bench's mismatch at the cold high-vdd5 corners is not built yet (release:bench:charge). The cure has no row of its own in the locked pending list.
