@@ -15,6 +15,7 @@ iref 0 iref 8u
 .nodeset v(iref)=1.0
 
 * Sequencer stimulus, full scale unless a run sets the amplitude
+.param amplitude = 63
 .include $ROOT/benches/sequencer.sp
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
 .csparam amplitude_code = {amplitude}

@@ -3,6 +3,7 @@ Quiescent current of the channel, idle and one full-scale pulse
 .include $ROOT/benches/loads.sp
 
 * Sequencer stimulus at full scale
+.param amplitude = 63
 .include $ROOT/benches/sequencer.sp
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
 

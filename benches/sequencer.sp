@@ -1,11 +1,9 @@
 * Sequencer stimulus
 * The bridges drive the harness's inputs in_code5 to in_code0 and in_top_e1
-* to in_bot_e2. signoff substitutes $ROOT only in the deck, so each deck
-* holds the .model line of the sequencer itself:
+* to in_bot_e2. The deck sets the pulse's code in .param amplitude. signoff
+* substitutes $ROOT only in the deck, so each deck holds the .model line of
+* the sequencer itself:
 *   .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
-
-* Amplitude of the pulse, full scale unless a run sets it
-.param amplitude = 63
 
 * Clock, start and amplitude for the sequencer. After power-up the
 * sequencer shorts the electrodes for 1000 clock periods before it accepts
