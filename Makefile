@@ -49,23 +49,28 @@ test: netlists sequencer
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_rtl.py -k test_bench
 
-# Extended Monte Carlo of the DNL bench through signoff, outside CI. The
-# schematic is simulated unless you pass EXTRACTED=1.
+# Extended Monte Carlo of the DNL and charge benches through signoff, outside
+# CI. The schematic is simulated unless you pass EXTRACTED=1.
+MC_BENCHES := dnl charge
 MC_TT_SAMPLES := 200
 MC_CORNER_SAMPLES := 50
 MC_CORNERS := ss_hot_low ff_cold_high sf_cold_split fs_cold_low
 MC_NETLIST := $(if $(EXTRACTED),,--schematic)
-mc: netlists $(if $(EXTRACTED),layout)
-	@echo "== make mc: dnl at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"
-	signoff sim signoff/stim_channel.toml dnl --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST)
-	@for corner in $(MC_CORNERS); do \
-	    echo "== make mc: dnl at $$corner, $(MC_CORNER_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
-	    signoff sim signoff/stim_channel.toml dnl --corner $$corner --samples $(MC_CORNER_SAMPLES) $(MC_NETLIST) || exit 1; \
+mc: netlists sequencer $(if $(EXTRACTED),layout)
+	@for bench in $(MC_BENCHES); do \
+	    echo "== make mc: $$bench at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
+	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST) \
+	        --out build/mc/$$bench.tt || exit 1; \
+	    for corner in $(MC_CORNERS); do \
+	        echo "== make mc: $$bench at $$corner, $(MC_CORNER_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
+	        signoff sim signoff/stim_channel.toml $$bench --corner $$corner --samples $(MC_CORNER_SAMPLES) \
+	            $(MC_NETLIST) --out build/mc/$$bench.$$corner || exit 1; \
+	    done; \
 	done
 
 # Each channel bench once at tt with the channel's wiring resistance, beside
 # the capacitance-only run that signs it off, outside CI
-RC_BENCHES := compliance quiescent
+RC_BENCHES := compliance quiescent charge
 rc: layout netlists sequencer
 	@mkdir -p build/rc
 	@for bench in $(RC_BENCHES); do \

@@ -18,6 +18,11 @@ rselect_10k load in_10k {use_10k > 0.5 ? 1e-3 : 1e12}
 xload_3k7 in_3k7 e2 load_3k7
 xload_10k in_10k e2 load_10k
 
+* Start with the load discharged. With every switch open the operating
+* point leaves both electrodes floating, and the load's capacitor then
+* starts at whatever leakage sets, a few mV on the extracted channel.
+.ic v(e1)={vdd5} v(e2)={vdd5}
+
 * Sequencer stimulus
 .include $ROOT/benches/sequencer.sp
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"

@@ -6,6 +6,24 @@ import sys
 from pathlib import Path
 
 
+def runs(text, bench, corner):
+    """The runs that `signoff sim` printed for one bench at one corner, each under its label.
+
+    A row with parameters adds runs labelled with them, such as "tt use_10k=1".
+    """
+    found = {}
+    for line in text.splitlines():
+        label, colon, _ = line.partition(": ")
+        if colon and (label == f"{bench} {corner}" or label.startswith(f"{bench} {corner} ")):
+            run = label.removeprefix(f"{bench} ")
+            if run in found:
+                raise ValueError(f"two result lines for {bench} {run}")
+            found[run] = figures(text, bench, run)
+    if not found:
+        raise ValueError(f"0 result lines for {bench} at {corner}")
+    return found
+
+
 def figures(text, bench, corner):
     """The figures that `signoff sim` printed for one bench at one corner."""
     lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
@@ -43,15 +61,19 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     try:
-        rows = compare(figures(args.first.read_text(), args.bench, args.corner),
-                       figures(args.second.read_text(), args.bench, args.corner))
+        first = runs(args.first.read_text(), args.bench, args.corner)
+        second = runs(args.second.read_text(), args.bench, args.corner)
+        if sorted(first) != sorted(second):
+            raise ValueError(f"the runs differ: {sorted(first)} against {sorted(second)}")
+        tables = {run: compare(first[run], second[run]) for run in first}
     except (OSError, ValueError) as error:
         print(f"compare: {error}")
         return 1
-    widths = [max(len(row[column]) for row in rows) for column in range(4)]
-    print(f"{args.bench} at {args.corner}")
-    for row in rows:
-        print("  " + "  ".join(cell.ljust(width) for cell, width in zip(row, widths)))
+    for run, rows in tables.items():
+        widths = [max(len(row[column]) for row in rows) for column in range(4)]
+        print(f"{args.bench} at {run}")
+        for row in rows:
+            print("  " + "  ".join(cell.ljust(width) for cell, width in zip(row, widths)))
     return 0
 
 

@@ -51,3 +51,20 @@ def test_command_fails_on_a_missing_file(tmp_path):
     print(result.stdout)
     assert result.returncode == 1
     assert "compare:" in result.stdout
+
+
+def test_runs_with_parameters_are_kept_apart():
+    found = compare.runs(read("capacitance_two_runs.txt"), "charge", "tt")
+    print(found)
+    assert sorted(found) == ["tt", "tt use_10k=1"]
+    assert found["tt use_10k=1"]["mismatch_10k_pct"] == 0.022197
+
+
+def test_a_run_missing_from_either_output_fails():
+    for pair in (("capacitance_two_runs.txt", "resistance_one_run.txt"),
+                 ("resistance_one_run.txt", "capacitance_two_runs.txt")):
+        result = subprocess.run([sys.executable, "-m", "gimstimlib.compare", "charge", str(CASES / pair[0]),
+                                 str(CASES / pair[1])], capture_output=True, text=True)
+        print(result.stdout)
+        assert result.returncode == 1
+        assert "the runs differ" in result.stdout

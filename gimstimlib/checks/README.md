@@ -91,3 +91,30 @@ The script exits 0 when it printed the figures. It exits 2 and prints one line s
 ### Tests
 
 tests/test_compliance.py runs the script on the cases in tests/cases/compliance/, which `make_cases.py` there writes: 19 and 20 points in range, a lowest sink node just above and just below 0.8 V and 0.6 V, spreads of 0.99 % and 1.01 %, the largest current first and last, a point just inside and just outside each of the 0.6 V, 0.8 V and 2.5 V bounds, and every bad file above. It also holds the deck's replica devices to one finger of the unit and of the MSB cascode in gimstimlib/sizing, and runs the bench at tt on the schematic. There the two spreads must agree within 0.01 %, and the mirror margin and cascode Vdsat must lie within 2 mV of the sizing study's tt figures (0.104 V and 0.155 V).
+
+## Charge cross-check
+
+`gimstimlib/checks/charge_crosscheck.py` is the post script of the charge bench (benches/charge.sp). It computes each phase's charge a second way, from the load capacitor's voltage, and compares it with the charge integrated from the electrode current. signoff starts it after each run of the deck as `python3 -m gimstimlib.checks.charge_crosscheck`.
+
+### Input
+
+A run of the charge bench simulates one load and writes `charge_3k7.txt` or `charge_10k.txt` in `$SIGNOFF_DIR`. The file's name gives the load, and exactly one of the two must be there. With `--data` you name the file and give the load with `--load 3k7` or `--load 10k`. The first line must read `time electrode capacitor bottom_e1 bottom_e2`. Each further line holds five finite numbers in rising time: the electrode current, positive from e2 through the load to e1, the load capacitor's voltage from its e1 side to e2, and the two bottom enables at the channel's pins. The file must end with a line end.
+
+### Method
+
+The script finds the phases from the enables, each crossing half of the highest enable voltage once up and once down, and it does not use the deck's own edges. The cathodic window runs from 1 us before the bot_e1 enable rises to the middle of the interphase, and the anodic window from there to the end of the run. For each window it integrates the electrode current with the trapezoidal rule, and it computes the charge that left the capacitor's e2 side, C times the change of the capacitor voltage plus the integral of that voltage over R_F. The loads are the plan's own, 240 nF alone and 100 nF with 10 MOhm.
+
+| Figure | Meaning |
+|---|---|
+| crosscheck_cathodic_pct, crosscheck_anodic_pct | 100 times the difference of the two charges over the integrated one, for each phase |
+| crosscheck_dev_pct | The larger of the two. The rows charge_crosscheck and charge_crosscheck_10k hold it at 0.005 % for each load |
+
+At tt on the schematic the two charges agreed to 0.0007 % for the 3.7 kOhm load and to 0.0003 % for the 10 kOhm load. The 10 MOhm resistor carries 0.013 % of a phase's charge there, so a check that left its term out would fail the row.
+
+### Exit status
+
+The script exits 0 when it printed the figures. It exits 2 and prints one line starting with `charge cross-check: cannot decide:` on standard error, and no figure, when the file is missing, empty, cut short or garbled, when the time does not rise, when an enable does not cross its level once up and once down, when the phases are out of order or outside the waveform, or when a phase carries no charge in its direction.
+
+### Tests
+
+tests/test_charge_crosscheck.py runs the script on the waveforms in tests/cases/charge_crosscheck/, which `make_cases.py` there writes and a test compares with the committed files. They are pulses of 504 uA and 256 uA into the two loads on a 2 us grid, with the capacitor voltage solved in fine steps. The tests cover the exact pulses, the hand charge of 80.64 nC, the 10 kOhm load with and without its resistor's term, deviations of 0.0049 % and 0.0051 % against the row, unequal deviations with the cathodic or the anodic phase worse, each bad file above and a run folder with neither or both waveforms.
