@@ -50,12 +50,13 @@ rtl-test:
 	$(PYTHON) -m pytest -q tests/test_rtl.py -k test_bench
 
 # Extended Monte Carlo of the DNL and charge benches through signoff, outside
-# CI. The schematic is simulated unless you pass EXTRACTED=1.
+# CI. The schematic is simulated unless you pass EXTRACTED=1, on every core
+# unless you pass JOBS=N.
 MC_BENCHES := dnl charge
 MC_TT_SAMPLES := 200
 MC_CORNER_SAMPLES := 50
 MC_CORNERS := ss_hot_low ff_cold_high sf_cold_split fs_cold_low
-MC_NETLIST := $(if $(EXTRACTED),,--schematic)
+MC_NETLIST := $(if $(EXTRACTED),,--schematic)$(if $(JOBS), -j $(JOBS))
 mc: netlists sequencer $(if $(EXTRACTED),layout)
 	@for bench in $(MC_BENCHES); do \
 	    echo "== make mc: $$bench at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
@@ -78,7 +79,7 @@ rc: layout netlists sequencer
 	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 --out build/rc/$$bench.c \
 	        > build/rc/$$bench.c.txt || exit 1; \
 	    echo "== make rc: $$bench at tt, with wiring resistance"; \
-	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 -D channel_parasitics=rc \
+	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 -D channel_parasitics=rc -D solver_options=klu \
 	        --out build/rc/$$bench.rc > build/rc/$$bench.rc.txt || exit 1; \
 	    $(PYTHON) -m gimstimlib.compare $$bench build/rc/$$bench.c.txt build/rc/$$bench.rc.txt || exit 1; \
 	done
