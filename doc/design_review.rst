@@ -45,7 +45,7 @@ Findings of the design review
      - major
      - A latch near its flipping limit lags by microseconds only within about 0.1 % of that limit, so vdd18 at -10 % kills it and +10 % hides it.
      - The planted fault slows the anodic shifter with a current-starved long-channel stage.
-     - Not built yet (release:fault:level_shifter_lag).
+     - tests/faults/level_shifter_lag.patch puts a stage ahead of the bot_e2 shifter, through the sizing code, the netlist template and a layout generator of its own: an inverter, a 0.42/20 um 5 V pfet on vdd18 (246 nA at tt) that charges a 2 pF MOS capacitor, and a reset nfet. On the patched, extracted channel, runs of a copy of the charge deck put the bottom switch's closing 4.36 us late at tt, 2.43 us at ff_cold_high (the fastest corner) and 9.84 us at ss_cold_low (the slowest), and the charge bench read 2.71 % at tt and 1.35 % to 6.28 % at the four corners run. The [[fault]] entry requires the row charge_mismatch to fail, and signoff's faults check catches it in the ``signoff run`` at 6b24cf5, where the patched copy reads 1.28 % to 6.29 % at the 23 corners (worst at ss_cold_low). tests/test_level_shifter_lag.py checks that the patch applies and moves only the bot_e2 shifter's input.
    * - 6
      - Sink headroom used up at ss, 85 C, and a grounded diode misses the cascode's body effect
      - minor
@@ -155,7 +155,7 @@ Review of the channel assembly and the channel benches
      - major
      - At about 8.5 s of CPU per simulated ms, a charge deck through each load's full sequence, a residual bench with its preset and reset cases and a quiescent deck through its shorting window add up to 49 min on 2 cores before any build.
      - The charge deck stops 5 us after each load's anodic phase, the quiescent deck after the first pulse's anodic phase, and the preset and reset cases move to a recovery bench at five corners.
-     - The quiescent deck stops at 466 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. The charge, residual and recovery benches are not built yet (release:bench:charge, release:bench:residual).
+     - The quiescent and charge decks stop at 466 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. A run of the charge bench simulates one load, so the 40 mismatch samples that only the 3.7 kOhm row needs cost one pulse each, and the 10 kOhm load runs at the 23 corners of its own row. The residual and recovery benches are not built yet (release:bench:residual).
    * - 15
      - One shorting window after a reset leaves 11 to 36 times the residual limit
      - minor
@@ -167,4 +167,4 @@ Review of the channel assembly and the channel benches
      - major
      - At sf, -40 C, vdd5 5.5 V the sink node reaches 4.02 V and the current rises by 0.88 % against the 1 % row, while the spread from 0.8 V to 2.5 V is 0.15 %.
      - The plan states the effect. The compliance bench prints the spread below 2.5 V and the highest sink voltage beside the row figure. The cure, bottom-switch gates driven about one threshold below vdd5, is the design step after the channel benches.
-     - The compliance bench on the extracted stim_channel at all 23 corners. In the ``signoff run`` at 7ab9ea6 fs_droop is at most 0.904 % (sf_cold_split, sink node up to 4.03 V), while droop_25_pct there is 0.155 % and at most 0.197 % at any corner (fs_cold_low). The charge bench's mismatch at the cold high-vdd5 corners is not built yet (release:bench:charge). The cure has no row of its own in the locked pending list.
+     - The compliance bench on the extracted stim_channel at all 23 corners. In the ``signoff run`` at 7ab9ea6 fs_droop is at most 0.904 % (sf_cold_split, sink node up to 4.03 V), while droop_25_pct there is 0.155 % and at most 0.197 % at any corner (fs_cold_low). The charge bench shows the same effect in the charge: in the ``signoff run`` at 6b24cf5 its worst mismatch is 0.188 % at sf_cold_split, where the anodic plateau current exceeds the cathodic one by 0.19 % (506.17 uA against 505.22 uA), against 0.034 % at tt. The cure has no row of its own in the locked pending list.
