@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from gimstimlib.checks.table import DataError, read_table
+
 COLUMNS = ["time", "electrode", "capacitor", "bottom_e1", "bottom_e2"]
 
 # The cathodic window opens this long before the cathodic enable rises
@@ -24,10 +26,6 @@ class Load:
 LOADS = {"3k7": Load(240e-9, math.inf), "10k": Load(100e-9, 10e6)}
 
 
-class DataError(Exception):
-    """A waveform that cannot be read or split into the two phases of one pulse."""
-
-
 @dataclass(frozen=True)
 class Phase:
     name: str
@@ -41,34 +39,13 @@ class Phase:
 
 def read_waveform(path):
     """Columns of the charge bench's waveform file, each a list in time order."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise DataError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise DataError(f"{path}: last line has no line end, the file is cut short")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if lines[0] != COLUMNS:
-        raise DataError(f"{path}: first line is not '{' '.join(COLUMNS)}'")
-
-    # Parse every row, refusing anything but finite numbers in rising time
-    columns = [[] for _ in COLUMNS]
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path}:{number}: not {len(COLUMNS)} finite numbers: {' '.join(fields)}")
-        if columns[0] and values[0] <= columns[0][-1]:
-            raise DataError(f"{path}:{number}: time {values[0]:g} s does not rise")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 3:
-        raise DataError(f"{path}: {len(columns[0])} time points")
-    return dict(zip(COLUMNS, columns))
+    rows = read_table(path, COLUMNS)
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
+        if after[0] <= before[0]:
+            raise DataError(f"{path}:{number}: time {after[0]:g} s does not rise")
+    if len(rows) < 3:
+        raise DataError(f"{path}: {len(rows)} time points")
+    return dict(zip(COLUMNS, (list(column) for column in zip(*rows))))
 
 
 def crossings(time, signal, level):

@@ -1,11 +1,12 @@
 # Compliance figures
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from gimstimlib.checks.table import DataError, read_table
 
 DATA_FILE = "compliance.txt"
 COLUMNS = ["v-sweep", "sink", "current"]
@@ -14,10 +15,6 @@ SINK_LOW = 0.6
 SINK_HIGH = 2.5
 MIN_POINTS = 20
 STEP_TOLERANCE = 1e-6
-
-
-class DataError(Exception):
-    """A data file that cannot be read as one sink voltage and one current per sweep point."""
 
 
 @dataclass(frozen=True)
@@ -41,30 +38,7 @@ class Result:
 
 def read_sweep(path):
     """The sweep points of the compliance bench's data file, in sweep order."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise DataError(f"{path}: empty")
-
-    # Refuse a last line cut short, which could still parse as numbers
-    if not text.endswith("\n"):
-        raise DataError(f"{path}: last line has no line end, the file is cut short")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if lines[0] != COLUMNS:
-        raise DataError(f"{path}: first line is not '{' '.join(COLUMNS)}'")
-
-    # Parse every row, refusing anything but three finite numbers
-    points = []
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            force, sink, current = (float(field) for field in fields)
-        except ValueError:
-            raise DataError(f"{path}:{number}: not three numbers: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in (force, sink, current)):
-            raise DataError(f"{path}:{number}: not a finite number: {' '.join(fields)}")
-        points.append(Point(force, sink, current))
+    points = [Point(*row) for row in read_table(path, COLUMNS)]
     if len(points) < 2:
         raise DataError(f"{path}: {len(points)} sweep points")
 

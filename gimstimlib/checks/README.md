@@ -66,6 +66,10 @@ The check cannot decide in these cases.
 
 tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, netlists with and without the checked cell and its ports, and every input that must exit 2.
 
+## Data files
+
+The compliance and charge post scripts read the files that their decks write with wrdata through gimstimlib/checks/table.py. It refuses a missing, empty or garbled file, a first line other than the expected vector names, a row that is not one finite number for each of them, and a file whose last line has no line end.
+
 ## Compliance figures
 
 `gimstimlib/checks/compliance.py` is the post script of the compliance bench (benches/compliance.sp). signoff starts it after each run of the deck, from the project's root, as `python3 -m gimstimlib.checks.compliance`. It reads `compliance.txt` in `$SIGNOFF_DIR`, or the file that `--data` names, and prints the figures below. The deck itself prints `fs_droop_meas_pct`, the same spread from ngspice's meas, and the MSB branch margins.
