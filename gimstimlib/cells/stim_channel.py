@@ -55,21 +55,19 @@ def cut_array(kind, rect):
     return rules.cut_count(kind, inner.width) * rules.cut_count(kind, inner.height)
 
 
+def cut_piece(net, area, where):
+    """The resistance of the via3 cuts that Magic puts in a contact area, as a piece of the path."""
+    cuts = cut_array("via3", area)
+    if cuts < 1:
+        raise ValueError(f"no via3 fits where the {net} strap meets {where}")
+    return Piece(net, f"{cuts} via3 onto {where}", rules.CUT_RESISTANCE["via3"] / cuts)
+
+
 def landing(tcl, strap, riser, net, pieces):
     """Join a metal 4 strap to a metal 3 riser where they overlap, and count the cuts."""
     overlap = Rect(max(strap.x1, riser.x1), max(strap.y1, riser.y1), min(strap.x2, riser.x2), min(strap.y2, riser.y2))
     tcl.via_array(overlap, "m3", "m4")
-    cuts = cut_array("via3", overlap)
-    if cuts < 1:
-        raise ValueError(f"no via3 fits where the {net} strap meets its riser")
-    pieces.append(Piece(net, f"{cuts} via3 onto a riser", rules.CUT_RESISTANCE["via3"] / cuts))
-
-
-def track_landing(band, net, x, width, pieces):
-    """Count the cuts that Channel.strap puts where a strap crosses its track."""
-    y, track = band.y[net], band.width[net]
-    cuts = cut_array("via3", Rect(x - width / 2, y - track / 2, x + width / 2, y + track / 2))
-    pieces.append(Piece(net, f"{cuts} via3 onto the track", rules.CUT_RESISTANCE["via3"] / cuts))
+    pieces.append(cut_piece(net, overlap, "a riser"))
 
 
 def stim_channel(dac, bridge, name="stim_channel"):
@@ -109,11 +107,10 @@ def stim_channel(dac, bridge, name="stim_channel"):
     for net in ("vss", "vdd5", "e1", "e2"):
         _, riser = bridge_pins[f"{net}_riser"]
         width = max(STRAP_WIDTH[net], riser.width)
-        strap = Rect(riser.cx - width / 2, band.y[net] - band.width[net] / 2, riser.cx + width / 2, riser.y2)
-        band.strap(net, riser.cx, riser.y2, width)
+        strap, cuts = band.strap(net, riser.cx, riser.y2, width)
         found = []
         landing(tcl, strap, riser, net, found)
-        track_landing(band, net, riser.cx, width, found)
+        found.append(cut_piece(net, cuts, "the track"))
         found.append(Piece(net, "metal 4 strap", wire_ohms("m4", riser.y1 - band.y[net], width)))
         if net != "vss":
             pieces += found
@@ -121,10 +118,9 @@ def stim_channel(dac, bridge, name="stim_channel"):
     # Join the sink DAC's vss column to the vss track
     _, column = dac_pins["vss_column"]
     width = STRAP_WIDTH["vss"]
-    strap = Rect(column.cx - width / 2, column.y2 - DAC_VSS_LANDING, column.cx + width / 2, band.y["vss"])
-    band.strap("vss", column.cx, strap.y1, width)
+    strap, cuts = band.strap("vss", column.cx, column.y2 - DAC_VSS_LANDING, width)
     landing(tcl, strap, column, "vss", pieces)
-    track_landing(band, "vss", column.cx, width, pieces)
+    pieces.append(cut_piece("vss", cuts, "the track"))
     pieces.append(Piece("vss", "metal 4 strap", wire_ohms("m4", band.y["vss"] - column.y2, width)))
 
     # Climb from the sink DAC's vdd5 pin to the lowest track on metal 3

@@ -68,12 +68,18 @@ class Channel:
         self.tcl.paint("m3", vspan(self.y[net], y_end, x, width))
 
     def strap(self, net, x, y_end, width, layer="m4"):
-        """Run a wide vertical strap on a higher metal from the track to y_end, joined by a cut array."""
+        """Run a wide vertical strap on a higher metal from the track to y_end, joined by a cut array.
+
+        Returns the strap and the area of its cut array.
+        """
         y, track = self.y[net], self.width[net]
-        self.tcl.paint(layer, vspan(y - track / 2 if y_end > y else y + track / 2, y_end, x, width))
-        self.tcl.via_array(Rect(x - width / 2, y - track / 2, x + width / 2, y + track / 2), self.layer, layer)
+        strap = vspan(y - track / 2 if y_end > y else y + track / 2, y_end, x, width)
+        cuts = Rect(x - width / 2, y - track / 2, x + width / 2, y + track / 2)
+        self.tcl.paint(layer, strap)
+        self.tcl.via_array(cuts, self.layer, layer)
         self.reach(net, x - width / 2 + self.overhang)
         self.reach(net, x + width / 2 - self.overhang)
+        return strap, cuts
 
     def draw(self):
         for net, (low, high) in self.spans.items():
