@@ -13,12 +13,12 @@ def runs(text, bench, corner):
     """
     found = {}
     for line in text.splitlines():
-        label, colon, _ = line.partition(": ")
+        label, colon, body = line.partition(": ")
         if colon and (label == f"{bench} {corner}" or label.startswith(f"{bench} {corner} ")):
             run = label.removeprefix(f"{bench} ")
             if run in found:
                 raise ValueError(f"two result lines for {bench} {run}")
-            found[run] = figures(text, bench, run)
+            found[run] = parse(body, f"{bench} {run}")
     if not found:
         raise ValueError(f"0 result lines for {bench} at {corner}")
     return found
@@ -29,15 +29,20 @@ def figures(text, bench, corner):
     lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
     if len(lines) != 1:
         raise ValueError(f"{len(lines)} result lines for {bench} at {corner}, not 1")
+    return parse(lines[0].split(": ", 1)[1], f"{bench} {corner}")
+
+
+def parse(body, where):
+    """The name=number items of one result line."""
     found = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
+    for item in body.split(", "):
         name, equals, value = item.partition("=")
         try:
             number = float(value) if equals and name.isidentifier() else math.nan
         except ValueError:
             number = math.nan
         if not math.isfinite(number):
-            raise ValueError(f"{bench} {corner}: cannot read {item!r} as name=number")
+            raise ValueError(f"{where}: cannot read {item!r} as name=number")
         found[name] = number
     return found
 
