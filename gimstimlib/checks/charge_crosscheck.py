@@ -2,12 +2,11 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gimstimlib.checks.table import DataError, read_table
+from gimstimlib.checks.table import DataError, read_table, run_folder
 
 COLUMNS = ["time", "electrode", "capacitor", "bottom_e1", "bottom_e2"]
 
@@ -138,10 +137,8 @@ def main(argv=None):
             if not args.load:
                 raise DataError("--data needs --load")
             name, path = args.load, Path(args.data)
-        elif os.environ.get("SIGNOFF_DIR"):
-            name, path = find_waveform(os.environ["SIGNOFF_DIR"])
         else:
-            raise DataError("no --data and no SIGNOFF_DIR")
+            name, path = find_waveform(run_folder())
         print(f"charge cross-check: reading {path}, {name} load", flush=True)
         found = phases(read_waveform(path), LOADS[name])
     except (DataError, OSError, UnicodeDecodeError) as error:

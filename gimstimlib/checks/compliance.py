@@ -1,12 +1,11 @@
 # Compliance figures
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gimstimlib.checks.table import DataError, read_table
+from gimstimlib.checks.table import DataError, read_table, run_folder
 
 DATA_FILE = "compliance.txt"
 COLUMNS = ["v-sweep", "sink", "current"]
@@ -96,12 +95,7 @@ def main(argv=None):
 
     # Read the bench's sweep and print the figures
     try:
-        if args.data:
-            data = Path(args.data)
-        elif os.environ.get("SIGNOFF_DIR"):
-            data = Path(os.environ["SIGNOFF_DIR"]) / DATA_FILE
-        else:
-            raise DataError("no --data and no SIGNOFF_DIR")
+        data = Path(args.data) if args.data else run_folder() / DATA_FILE
         print(f"compliance: reading {data}", flush=True)
         result = check_file(data)
     except (DataError, OSError, UnicodeDecodeError) as error:

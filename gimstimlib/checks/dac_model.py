@@ -2,20 +2,16 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from gimstimlib.checks.table import DataError, run_folder
 from gimstimlib.sizing import SIZES
 
 DATA_FILE = "dnl_currents.txt"
 COLUMNS = ["code", "current", "unit"]
 CODES = 64
-
-
-class DataError(Exception):
-    """A data file that cannot be read as one DAC current and one unit current per code."""
 
 
 @dataclass(frozen=True)
@@ -128,12 +124,7 @@ def main(argv=None):
 
     # Read the bench's currents and print the figure
     try:
-        if args.data:
-            data = Path(args.data)
-        elif os.environ.get("SIGNOFF_DIR"):
-            data = Path(os.environ["SIGNOFF_DIR"]) / DATA_FILE
-        else:
-            raise DataError("no --data and no SIGNOFF_DIR")
+        data = Path(args.data) if args.data else run_folder() / DATA_FILE
         print(f"dac_model: reading {data}", flush=True)
         result = check_file(data)
     except (DataError, OSError) as error:

@@ -1,6 +1,7 @@
 # Data files of the benches
 
 import math
+import os
 from pathlib import Path
 
 
@@ -38,3 +39,11 @@ def read_table(path, columns):
             raise DataError(f"{path}:{number}: not {len(columns)} finite numbers: {' '.join(fields)}")
         rows.append(values)
     return rows
+
+
+def run_folder():
+    """The folder of the signoff run that started the post script."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DataError("no --data and no SIGNOFF_DIR")
+    return Path(folder)
