@@ -9,7 +9,7 @@ from gimstimlib.magic.route import Channel, jumper
 from gimstimlib.primitives.bias_route import Opening, bias_route, corridor, hookup
 from gimstimlib.primitives.matched_pair import matched_pair
 from gimstimlib.primitives.nwell_ring import nwell_ring
-from gimstimlib.primitives.tap_ring import tap_ring
+from gimstimlib.primitives.tap_ring import MARGIN, tap_ring
 
 TRACK = 0.3
 VSS_TRACK = 1.0
@@ -38,6 +38,12 @@ LEG_GAP = 0.5
 # The gate hook-up runs this far above the bars, clear of the via stack on
 # the reference cascode's bar that it passes over
 HOOKUP_RISE = 0.6
+
+# The vcasc capacitor sits right of the array in a tap ring of its own, this
+# far from the array's ring and the row's ring, and reaches the vcasc track
+# on a metal 4 strap over the bias route
+DECAP_GAP = 1.0
+DECAP_STRAP = 1.0
 
 
 @dataclass
@@ -74,7 +80,7 @@ def row_slots(sizes):
 
 def devices(sizes):
     left, right = row_slots(sizes)
-    return [sizes.unit, sizes.pmos.finger] + [slot.transistor for slot in left + right]
+    return [sizes.unit, sizes.pmos.finger, sizes.decap] + [slot.transistor for slot in left + right]
 
 
 # Gates that leave the cell upwards; the others drop to their channel track
@@ -109,6 +115,46 @@ def gate_groups(placed):
         else:
             groups.append((slot.gate, list(shape.gates)))
     return groups
+
+
+def decoupling(tcl, transistor, shape, array_outline, ring_bottom, channel):
+    """The vcasc capacitor right of the array, top-aligned under the row's ring.
+
+    Its sources and drains run down to its ring on vss, which joins the
+    array's ring. Returns the ring's outer edge.
+    """
+    x = snap(array_outline.x2 + DECAP_GAP + TAP_WIDTH + MARGIN)
+    y = snap(ring_bottom - DECAP_GAP - TAP_WIDTH - MARGIN - BAR - 0.2 - shape.height)
+    tcl.add(f"box {x:g}um {y:g}um {x:g}um {y:g}um")
+    tcl.add(gencell(transistor, "xdecap"))
+    placed = shape.at(x, y)
+    bar_y = snap(y + shape.height + 0.2 + BAR / 2)
+    ring = tap_ring(tcl, Rect(x, y, x + shape.width, bar_y + BAR / 2))
+    if ring.y2 > ring_bottom - DECAP_GAP + 1e-6:
+        raise ValueError("the vcasc capacitor runs into the row's ring")
+
+    # Drop sources and drains to the ring's lower side
+    for strip in placed.strips:
+        tcl.paint("m1", Rect(strip.x1, ring.y1, strip.x2, strip.y1 + 0.1))
+
+    # Join the gates with a bar and strap it to the vcasc track
+    for pad in placed.gates:
+        tcl.paint("m1", jumper(pad, bar_y + BAR / 2))
+    bar = hspan(min(p.x1 for p in placed.gates), max(p.x2 for p in placed.gates), bar_y, BAR)
+    tcl.paint("m1", bar)
+    middle = snap(bar.cx)
+    tcl.via_stack(middle, bar_y, "m1", "m4")
+    tcl.paint("m4", vspan(bar_y, channel.y["vcasc"], middle, DECAP_STRAP))
+    channel.join("vcasc", middle, "m4")
+
+    # Widen both stacks' metal 3 to its minimum area
+    for y_stack in (bar_y, channel.y["vcasc"]):
+        tcl.paint("m3", Rect(middle - PIN / 2, y_stack - PIN / 2, middle + PIN / 2, y_stack + PIN / 2))
+
+    # Tie the ring to the array's ring
+    tie_y = snap((y + bar_y) / 2)
+    tcl.paint("m1", Rect(array_outline.x2 - TAP_WIDTH, tie_y - 1.0, ring.x1 + TAP_WIDTH, tie_y + 1.0))
+    return ring
 
 
 def sink_dac(sizes, shapes, array, name="sink_dac"):
@@ -191,6 +237,7 @@ def sink_dac(sizes, shapes, array, name="sink_dac"):
     for net, x_riser in riser_x.items():
         channel.join(net, x_riser, "m3")
     channel.join("vss", vss_left.cx, "m3")
+    decap_ring = decoupling(tcl, sizes.decap, shapes[sizes.decap], array.outline, ring_bottom, channel)
     channel.draw()
 
     # Close an n-well round the p-channel pair and tie it to the pair's vdd5 strip with li
@@ -248,5 +295,6 @@ def sink_dac(sizes, shapes, array, name="sink_dac"):
     x_sink = riser_x["sink"]
     points = {"sink_riser": ("metal3", vspan(channel.y["sink"], top, x_sink, PIN)),
               "vss_column": ("metal3", vss_column)}
-    outline = Rect(min(array.outline.x1, ring.x1), array.outline.y1, max(array.outline.x2, ring.x2), top)
+    outline = Rect(min(array.outline.x1, ring.x1), array.outline.y1,
+                   max(array.outline.x2, ring.x2, decap_ring.x2), top)
     return Cell(tcl, outline, pins, points), hookups

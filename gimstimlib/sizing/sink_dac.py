@@ -35,6 +35,7 @@ class SinkDacSizes:
     diode: Transistor
     leg: Transistor
     pmos: Transistor
+    decap: Transistor
     array_rows: int = 8
     array_cols: int = 8
     cascode_finger_max: float = 8.0
@@ -76,4 +77,9 @@ SIZES = SinkDacSizes(
     diode=Transistor("nfet_g5v0d10v5", 0.55, 4.0),
     leg=Transistor("nfet_g5v0d10v5", 2.5, 4.0),
     pmos=Transistor("pfet_g5v0d10v5", 1.0, 4.0, 2),
+    # About 4.7 pF on vcasc. A 100 mV step on vdd5 lifts the sink node, whose
+    # cascode overlap capacitance pulled vcasc 14 mV up at tt without it. The
+    # disturbance then reached the mirror gate through the cascodes and the
+    # array, and the electrode current moved 0.99 LSB at ff, -40 C.
+    decap=Transistor("nfet_g5v0d10v5", 70.0, 8.0, 3),
 )
