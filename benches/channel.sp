@@ -6,9 +6,11 @@
 xdut e1 e2 code5 code4 code3 code2 code1 code0 top_e1 top_e2 bot_e1 bot_e2 iref vdd5 vdd18 vss
 + stim_channel
 
-* Supplies
-vsupply5 vdd5 0 {vdd5}
-vsupply18 vdd18 0 {vdd}
+* Supplies. Each rail stands on a disturbance node, disturb5 or disturb18,
+* which the bench ties to ground or drives with its steps or ripple. The
+* drivers share disturb18, as the digital core's drivers share vdd18.
+vsupply5 vdd5 disturb5 {vdd5}
+vsupply18 vdd18 disturb18 {vdd}
 vground vss 0 0
 
 * Reference current from its own source
@@ -16,7 +18,7 @@ iref 0 iref 8u
 .nodeset v(iref)=1.0
 
 * Drivers, two inverters per input on their own copy of the logic rail
-vdrivers vdrive 0 {vdd}
+vdrivers vdrive disturb18 {vdd}
 .include driver.sp
 xdrive_code5 in_code5 code5 vdrive vss driver
 xdrive_code4 in_code4 code4 vdrive vss driver

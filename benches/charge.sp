@@ -2,6 +2,10 @@ Charge balance of the channel, one biphasic pulse from the sequencer
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/loads.sp
 
+* Quiet supplies
+vquiet5 disturb5 0 0
+vquiet18 disturb18 0 0
+
 * Load of the run. By default the pulse is full scale into 3.7 kOhm and
 * 240 nF. With use_10k = 1 it is code 32 into 10 kOhm, 100 nF and
 * 10 MOhm, the largest power of two within compliance there (plan,

@@ -1,6 +1,10 @@
 Full-scale compliance of the channel
 .include $ROOT/benches/channel.sp
 
+* Quiet supplies
+vquiet5 disturb5 0 0
+vquiet18 disturb18 0 0
+
 * Code 63 with the cathodic path on: bot_e1 and top_e2
 vin_code5 in_code5 0 {vdd}
 vin_code4 in_code4 0 {vdd}

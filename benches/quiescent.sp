@@ -2,6 +2,10 @@ Quiescent current of the channel, idle and one full-scale pulse
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/loads.sp
 
+* Quiet supplies
+vquiet5 disturb5 0 0
+vquiet18 disturb18 0 0
+
 * Sequencer stimulus at full scale
 .param amplitude = 63
 .include $ROOT/benches/sequencer.sp
