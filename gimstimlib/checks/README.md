@@ -68,7 +68,7 @@ tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary fo
 
 ## Data files
 
-The compliance and charge post scripts read the files that their decks write with wrdata through gimstimlib/checks/table.py. It refuses a missing, empty or garbled file, a first line other than the expected vector names, a row that is not one finite number for each of them, and a file whose last line has no line end.
+The compliance, charge and supply post scripts read the files that their decks write with wrdata through gimstimlib/checks/table.py. It refuses a missing, empty or garbled file, a first line other than the expected vector names, a row that is not one finite number for each of them, and a file whose last line has no line end.
 
 ## Compliance figures
 
@@ -122,3 +122,67 @@ The script exits 0 when it printed the figures. It exits 2 and prints one line s
 ### Tests
 
 tests/test_charge_crosscheck.py runs the script on the waveforms in tests/cases/charge_crosscheck/, which `make_cases.py` there writes and a test compares with the committed files. They are pulses of 504 uA and 256 uA into the two loads on a 2 us grid, with the capacitor voltage solved in fine steps. The tests cover the exact pulses, the hand charge of 80.64 nC, the 10 kOhm load with and without its resistor's term, deviations of 0.0049 % and 0.0051 % against the row, unequal deviations with the cathodic or the anodic phase worse, each bad file above and a run folder with neither or both waveforms.
+
+## Supply figures
+
+`gimstimlib/checks/supply_figures.py` is the post script of the channel's two supply benches. It measures how far the electrode current moves when a rail steps, and how much of a rail's ripple reaches it. signoff starts it after each run of a deck, from the project's root, as `python3 -m gimstimlib.checks.supply_figures steps` for the step bench and `... ripple` for the ripple bench. Both benches run a full-scale cathodic phase, so the check takes the LSB as the current it reads divided by 63.
+
+### Input
+
+| Subcommand | File in `$SIGNOFF_DIR` | Bench stimulus |
+|---|---|---|
+| `steps` | `supply_steps.txt` | 100 mV steps up and down, one rail at a time, with 10 ns edges on vdd18 and 100 ns and 10 ns edges on vdd5 |
+| `ripple` | `supply_ripple.txt` | Bursts of 50 mV amplitude sine ripple, one rail at a time, of 5 periods at 100 kHz, 10 at 1 MHz and 20 at 10 MHz, each starting at the nominal level going up |
+
+With `--data FILE` you name the file instead. The deck writes it with wrdata under `wr_singlescale` and `wr_vecnames`. The first line must read `time electrode rail5 rail18`, and each further line holds four finite numbers in strictly rising time: the electrode current in A and the vdd5 and vdd18 pins in V. The file must end with a line end. Both rails come from ideal sources, so between edges and between bursts each stays constant to better than 1 uV. The file must start with both rails at nominal and end before the cathodic phase does, because the window of the last edge runs to the end of the file and the end of the phase would read as a deviation of 63 LSB.
+
+### Steps
+
+An edge of a rail is a run of samples that each differ from the sample before by more than 1 uV. It starts at the last flat sample, the corner of the source's ramp, and ends at the last sample of the run. Its step is the rail's change from start to end, and it must exceed 20 mV, because the bench applies only clean 100 mV steps. A vdd5 edge shorter than 50 ns is a fast vdd5 edge.
+
+The full-scale current is the electrode current at the start of the first edge. For each edge the baseline is the current at the edge's start, and the window runs from the next sample up to the start of the next edge of either rail, or to the end of the file. The deviation is the largest |current - baseline| in the window, in LSB. No averaging is applied, and the drift of the current as the load charges stays in the figure.
+
+| Figure | Meaning |
+|---|---|
+| step_vdd18_up_lsb, step_vdd18_down_lsb | Largest deviation over the vdd18 edges in each direction |
+| step_vdd5_up_lsb, step_vdd5_down_lsb | The same over the vdd5 edges of 50 ns or longer |
+| fast_vdd5_up_lsb, fast_vdd5_down_lsb | The same over the vdd5 edges shorter than 50 ns |
+| step_dev_lsb | The largest of the four vdd18 and vdd5 figures. The supply_step row holds it at 0.5 LSB |
+| step_fast_lsb | The larger of the two fast figures, printed and not judged |
+| full_scale_ua | The full-scale current in uA |
+
+Before the figures the script prints one line for each edge with its rail, direction, start time, duration, step and signed deviation.
+
+### Ripple
+
+For each rail the nominal level is its first value. The script finds the upward zero crossings of the rail's deviation from nominal, interpolated between samples, with a hysteresis of 1 mV. A crossing counts only when the deviation has been below -1 mV before it and goes above +1 mV after it. Where two samples in a row lie within 1 uV of nominal the rail is at rest, and the script forgets its state. Neither the start of a burst nor its return to rest is therefore a crossing, and crossings on either side of a rest never share a burst. Within a stretch of motion a new burst starts where the gap to the previous crossing exceeds 1.5 times the gap before it.
+
+A burst needs at least 4 crossings, 3 whole periods. Its window runs from its first to its last crossing, so it holds whole periods and leaves out the first and the last period of the ripple. The frequency is the number of periods over the window's length, and it must lie within 10 % of 100 kHz, 1 MHz or 10 MHz. Over the window the script computes the single-bin Fourier amplitude, hypot(a, b) with a and b equal to 2/T times the integrals of the signal times the cosine and the sine at that frequency. It integrates by the trapezoidal rule on the samples, with both ends of the window interpolated, after taking out the signal's mean over the window. The mean must come out, because on uneven samples the trapezoidal sum of the cosine is not exactly zero. In the test cases, with about 16 samples a period, 504 uA of full-scale current leaked up to 2 uA (0.24 LSB) into the bin without it. The rail's own amplitude must lie within 10 % of 50 mV, the other rail must stay within 1 mV of nominal over the window, and the LSB is the mean electrode current over the window divided by 63.
+
+No moving average is applied. A 1 us window has nulls at 1 MHz and its harmonics, and would read ripple at those frequencies as zero. A linear drift s of the current reads s / (pi f) in the bin, which is below 0.001 LSB at 100 kHz for the drift that the plan gives.
+
+| Figure | Meaning |
+|---|---|
+| ripple_vdd5_100khz_lsb, ripple_vdd5_1mhz_lsb, ripple_vdd5_10mhz_lsb | Electrode amplitude at the ripple frequency during the vdd5 burst, in LSB |
+| ripple_vdd18_100khz_lsb, ripple_vdd18_1mhz_lsb, ripple_vdd18_10mhz_lsb | The same for vdd18 |
+| ripple_lsb | The largest of the six |
+
+Each rail and frequency must have exactly one burst. Before the figures the script prints one line for each burst with its rail, frequency, periods, window, rail amplitude in mV and electrode amplitude in uA and LSB.
+
+### Exit status
+
+The script exits 0 when it printed the figures. It exits 2 and prints one line starting with `supply steps: cannot decide:` or `supply ripple: cannot decide:` on standard error, and no figure, in these cases.
+
+| Subcommand | Case |
+|---|---|
+| Both | No `--data` and no `$SIGNOFF_DIR`, a missing, empty, cut short or garbled file, a wrong first line, a row that is not four finite numbers, or a time that does not rise |
+| `steps` | A run of changing samples whose step is 20 mV or less, no edge at all, edges of the two rails that overlap, a full-scale current that is not positive, an edge with no sample before the next one, or any of the six kinds of edge missing |
+| `ripple` | A burst with fewer than 3 whole periods, a frequency not within 10 % of 100 kHz, 1 MHz or 10 MHz, a rail amplitude not within 10 % of 50 mV, the other rail moving during a burst, a mean current that is not positive, or a rail and frequency with no burst or with two |
+
+### Limits of the method
+
+The check reads only the written samples, so a spike narrower than the simulator's time step is lost. A rail that rings after an edge keeps moving by more than 1 uV from sample to sample, and the edge lasts until the ring has decayed. On the 10 ns vdd5 edges this makes the edge read as a slow one, and the script exits 2 because the fast kind is missing. On the other edges the ring either becomes part of an edge that lasts about 1 us, which is then measured as usual, or two samples near a peak of the ring differ by less than 1 uV, and the rest of the ring forms a run of less than 20 mV that makes the script exit 2. A ring of 5 mV to 20 mV at 100 MHz decaying in 100 ns gave both outcomes on the synthetic waveforms. A rail that does not come to rest between ripple bursts, for example behind a source resistance, leaves only the gap rule to split them, and that joins the first crossing of a fast burst to a slow burst that ends less than about 5 us before it. The LSB assumes code 63, which the check cannot see in the file.
+
+### Tests
+
+tests/test_supply_figures.py runs the script on the waveforms in tests/cases/supply/, which `make_cases.py` there writes and a test compares with the committed files. They hold 504 uA of full-scale current on uneven time steps. The step cases put a spike that rises over the ramp and decays after it on each edge. The tests cover an ideal 8 uA step at the vdd5 edges, which reads 1 LSB within 1e-6, spikes of 0.499 LSB and 0.501 LSB against the row, the up or the down edges worse and vdd5 or vdd18 worse, and a 3 LSB fast edge that raises step_fast_lsb only. The ripple cases cover an ideal 8 uA sine at 1 MHz, which reads 1 LSB within 0.1 LSB, the same current through a 1 us boxcar, which reads below 0.05 LSB, vdd5 or vdd18 worse, 100 kHz, 1 MHz or 10 MHz worse, and two bursts on one rail 2 us apart. They also cover every case of the exit-status table, a ringing fast edge, and the script run from a run folder.
