@@ -1,6 +1,7 @@
 # Supply figures
 
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -160,6 +161,43 @@ def test_bursts_cover_whole_periods_without_their_ends():
     for burst in bursts:
         assert burst.frequency * (burst.end - burst.start) == pytest.approx(burst.periods, rel=1e-9)
         assert burst.rail_amplitude == pytest.approx(50e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("dip, expected", [(-0.5e-3, [1.5e-6, 2.5e-6]), (-2e-3, [0.5e-6, 1.5e-6, 2.5e-6])])
+def test_only_a_dip_past_the_band_arms_a_crossing(dip, expected):
+    # A half-sine dip from 0.4 us runs straight into 3 periods of 1 MHz ripple
+    # from 0.5 us, then the rail rests; the dip arms the burst's start only when
+    # it goes below -1 mV
+    time = [index * 5e-9 for index in range(1000)]
+    deviation = []
+    for t in time:
+        if 0.4e-6 < t < 0.5e-6:
+            deviation.append(dip * math.sin(2 * math.pi * 5e6 * (t - 0.4e-6)))
+        elif 0.5e-6 <= t <= 3.5e-6:
+            deviation.append(50e-3 * math.sin(2 * math.pi * 1e6 * (t - 0.5e-6)))
+        else:
+            deviation.append(0.0)
+    groups = supply.upward_crossings(time, deviation)
+    print(f"dip {dip * 1e3:.1f} mV: crossings at {[round(t * 1e6, 6) for group in groups for t in group]} us")
+    assert len(groups) == 1
+    assert groups[0] == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("crossings, expected", [
+    ([1.0, 2.0, 3.0, 4.0, 5.4, 6.4], [[1.0, 2.0, 3.0, 4.0, 5.4, 6.4]]),
+    ([1.0, 2.0, 3.0, 4.0, 5.6, 6.6], [[1.0, 2.0, 3.0, 4.0], [5.6, 6.6]]),
+    ([0.1, 0.2, 0.3, 0.4, 1.4, 2.4, 3.4], [[0.1, 0.2, 0.3, 0.4], [1.4, 2.4, 3.4]]),
+])
+def test_a_long_gap_starts_a_new_burst(crossings, expected):
+    assert supply.split_bursts([crossings]) == expected
+
+
+@pytest.mark.xfail(strict=True, reason="without a rest between them, the gap rule joins a fast burst to a slow "
+                                       "one that ends less than half a slow period before it; the bench's ideal "
+                                       "rails rest between bursts, and the rest splits them")
+def test_a_fast_burst_right_after_a_slow_one_without_rest():
+    crossings = [1.0, 2.0, 3.0, 4.0, 5.2, 5.3, 5.4, 5.5]
+    assert supply.split_bursts([crossings]) == [[1.0, 2.0, 3.0, 4.0], [5.2, 5.3, 5.4, 5.5]]
 
 
 @pytest.mark.parametrize("case, worst, value", [

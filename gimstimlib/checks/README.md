@@ -125,7 +125,7 @@ tests/test_charge_crosscheck.py runs the script on the waveforms in tests/cases/
 
 ## Supply figures
 
-`gimstimlib/checks/supply_figures.py` is the post script of the channel's two supply benches. It measures how far the electrode current moves when a rail steps, and how much of a rail's ripple reaches it. signoff starts it after each run of a deck, from the project's root, as `python3 -m gimstimlib.checks.supply_figures steps` for the step bench and `... ripple` for the ripple bench. Both benches run a full-scale cathodic phase, so the check takes the LSB as the current it reads divided by 63.
+`gimstimlib/checks/supply_figures.py` is the post script of the channel's two supply benches. It measures how far the electrode current moves when a rail steps, and how much of a rail's ripple reaches it. It is written for signoff to start after each run of a deck, from the project's root, as `python3 -m gimstimlib.checks.supply_figures steps` for the step bench and `... ripple` for the ripple bench. Neither bench is in signoff/stim_channel.toml yet. Both benches run a full-scale cathodic phase, so the check takes the LSB as the current it reads divided by 63.
 
 ### Input
 
@@ -181,8 +181,8 @@ The script exits 0 when it printed the figures. It exits 2 and prints one line s
 
 ### Limits of the method
 
-The check reads only the written samples, so a spike narrower than the simulator's time step is lost. A rail that rings after an edge keeps moving by more than 1 uV from sample to sample, and the edge lasts until the ring has decayed. On the 10 ns vdd5 edges this makes the edge read as a slow one, and the script exits 2 because the fast kind is missing. On the other edges the ring either becomes part of an edge that lasts about 1 us, which is then measured as usual, or two samples near a peak of the ring differ by less than 1 uV, and the rest of the ring forms a run of less than 20 mV that makes the script exit 2. A ring of 5 mV to 20 mV at 100 MHz decaying in 100 ns gave both outcomes on the synthetic waveforms. A rail that does not come to rest between ripple bursts, for example behind a source resistance, leaves only the gap rule to split them, and that joins the first crossing of a fast burst to a slow burst that ends less than about 5 us before it. The LSB assumes code 63, which the check cannot see in the file.
+The check reads only the written samples, so a spike narrower than the simulator's time step is lost. A rail that rings after an edge keeps moving by more than 1 uV from sample to sample, and the edge lasts until the ring has decayed. On the 10 ns vdd5 edges this makes the edge read as a slow one, and the script exits 2 because the fast kind is missing. On the other edges the ring either becomes part of an edge that lasts about 1 us, which is then measured as usual, or two samples near a peak of the ring differ by less than 1 uV, and the rest of the ring forms a run of less than 20 mV that makes the script exit 2. In a trial outside the tests, a ring of 5 mV to 20 mV at 100 MHz decaying in 100 ns gave both outcomes on the synthetic waveforms. The committed case rings only on the fast vdd5 up edge. A rail that does not come to rest between ripple bursts, for example with noise or behind a source resistance, leaves only the gap rule to split them. That rule joins a fast burst to a slow one on the same rail that ends less than half a slow period before it, 5 us at 100 kHz. The hysteresis state then also carries over from one burst to the next, so noise crossing zero just before a burst can arm its start. In a trial outside the tests, with 0.3 mV of noise added to the synthetic rails, the script exited 2 on a frequency of 6.5 MHz, which is a refusal and not a wrong figure. The LSB assumes code 63, which the check cannot see in the file.
 
 ### Tests
 
-tests/test_supply_figures.py runs the script on the waveforms in tests/cases/supply/, which `make_cases.py` there writes and a test compares with the committed files. They hold 504 uA of full-scale current on uneven time steps. The step cases put a spike that rises over the ramp and decays after it on each edge. The tests cover an ideal 8 uA step at the vdd5 edges, which reads 1 LSB within 1e-6, spikes of 0.499 LSB and 0.501 LSB against the row, the up or the down edges worse and vdd5 or vdd18 worse, and a 3 LSB fast edge that raises step_fast_lsb only. The ripple cases cover an ideal 8 uA sine at 1 MHz, which reads 1 LSB within 0.1 LSB, the same current through a 1 us boxcar, which reads below 0.05 LSB, vdd5 or vdd18 worse, 100 kHz, 1 MHz or 10 MHz worse, and two bursts on one rail 2 us apart. They also cover every case of the exit-status table, a ringing fast edge, and the script run from a run folder.
+tests/test_supply_figures.py runs the script on the waveforms in tests/cases/supply/, which `make_cases.py` there writes and a test compares with the committed files. They hold 504 uA of full-scale current on uneven time steps. The step cases put a spike that rises over the ramp and decays after it on each edge. The tests cover an ideal 8 uA step at the vdd5 edges, which reads 1 LSB within 1e-6, spikes of 0.499 LSB and 0.501 LSB against the row, the up or the down edges worse and vdd5 or vdd18 worse, and a 3 LSB fast edge that raises step_fast_lsb only. The ripple cases cover an ideal 8 uA sine at 1 MHz, which reads 1 LSB within 0.1 LSB, the same current through a 1 us boxcar, which reads below 0.05 LSB, vdd5 or vdd18 worse, 100 kHz, 1 MHz or 10 MHz worse, and two bursts on one rail 2 us apart. They also cover every case of the exit-status table, a ringing fast edge, and the script run from a run folder. Short tests on lists of numbers check that a dip of 0.5 mV before a burst does not arm a crossing while one of 2 mV does, and that the gap rule splits at 1.5 times the previous gap. A fast burst right after a slow one on a rail that does not rest stays in as an expected failure, for the reason given above.
