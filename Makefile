@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple clean
 
 all: signoff
 
@@ -83,6 +83,16 @@ rc: layout netlists sequencer
 	        --out build/rc/$$bench.rc > build/rc/$$bench.rc.txt || exit 1; \
 	    $(PYTHON) -m gimstimlib.compare $$bench build/rc/$$bench.c.txt build/rc/$$bench.rc.txt || exit 1; \
 	done
+
+# Supply ripple at tt and the extreme corners of make mc, outside CI
+comma := ,
+empty :=
+space := $(empty) $(empty)
+RIPPLE_CORNERS := tt $(MC_CORNERS)
+ripple: layout netlists
+	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
+	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
+	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
 
 # Sizing study
 sizing: setup

@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout, renders every schematic and compiles the sequencer for d_cosim into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt and at the four corners of `make mc`, outside CI, because one run takes about a minute of CPU. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 
@@ -38,9 +38,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/cells/ | Cell assembly: sink_dac, hbridge, stim_channel and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
-| gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. The DAC model check, the compliance figures and the charge cross-check run as post scripts of the DNL, compliance and charge benches. The guard-ring and bias-shield rules run as a command bench |
+| gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. The DAC model check, the compliance figures, the charge cross-check and the supply figures run as post scripts of the DNL, compliance, charge, supply and ripple benches. The guard-ring and bias-shield rules run as a command bench |
 | rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
-| benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |
+| benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter, each rail on a disturbance node that the bench ties to ground or drives) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
 | doc/ | Design review table |
 | tests/ | pytest suite, own inputs in tests/cases/, planted faults in tests/faults/, sequencer testbenches in tests/rtl/ |
