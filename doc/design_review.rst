@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, and the findings of the review of the channel assembly and the channel benches. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
+This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, the findings of the review of the channel assembly and the channel benches, and what the channel benches found themselves. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -21,13 +21,13 @@ Findings of the design review
      - major
      - A 100 mV step with a 10 ns edge on vdd5 at full scale moves the unfiltered current by 1.2 LSB to 1.9 LSB, while the averaged figure reads 0.03 LSB.
      - The row figure is the unfiltered deviation, with 10 ns edges on vdd18 and 100 ns edges on vdd5. The 10 ns vdd5 case is printed as step_fast_lsb.
-     - Supply bench and its own check with an injected 8 uA step, not built yet (release:bench:supply).
+     - The supply bench (benches/supply.sp) on the extracted stim_channel, with gimstimlib/checks/supply_figures.py as its post script. In the ``signoff run`` at 9881d3e step_dev_lsb is at most 0.289 LSB (ff_hot_high, vdd18 down step), the vdd5 steps with 100 ns edges at most 0.204 LSB (fs_cold_high), and step_fast_lsb at most 0.469 LSB (fs_cold_low). tests/test_supply_figures.py reads an injected 8 uA step as 1 LSB. tests/test_supply.py compares the tt figures with C dV/dt: the vdd18 steps read 0.94 to 0.95 of the code switches' gate charge (205 fF from an operating point), and the fast vdd5 steps 1.43 times the sink node's own capacitance (227 fF from the extracted netlist). The 100 ns vdd5 steps read 5.3 times that estimate, a listed miss, because most of their current comes through the bias (finding 17).
    * - 2
      - Ripple figure read zero by construction
      - major
      - A 1 us boxcar has nulls at 1 MHz and its harmonics, so 1 LSB of ripple current at 1 MHz reads about 0.
      - Single-bin Fourier amplitude over whole periods at 100 kHz, 1 MHz and 10 MHz.
-     - Supply bench and its own check with an ideal 8 uA, 1 MHz current beside the load, not built yet (release:bench:supply).
+     - The ripple bench (benches/ripple.sp) with the same check, run by ``make ripple`` at tt and the four corners of ``make mc`` outside CI, because one run takes about 50 s of CPU. tests/test_supply_figures.py reads an ideal 8 uA, 1 MHz current beside 504 uA as 1.0001 LSB, and the same current through a 1 us boxcar as 0.0000 LSB.
    * - 3
      - Reference current counted twice, cascode bias under-budgeted
      - major
@@ -168,3 +168,24 @@ Review of the channel assembly and the channel benches
      - At sf, -40 C, vdd5 5.5 V the sink node reaches 4.02 V and the current rises by 0.88 % against the 1 % row, while the spread from 0.8 V to 2.5 V is 0.15 %.
      - The plan states the effect. The compliance bench prints the spread below 2.5 V and the highest sink voltage beside the row figure. The cure, bottom-switch gates driven about one threshold below vdd5, is the design step after the channel benches.
      - The compliance bench on the extracted stim_channel at all 23 corners. In the ``signoff run`` at 7ab9ea6 fs_droop is at most 0.904 % (sf_cold_split, sink node up to 4.03 V), while droop_25_pct there is 0.155 % and at most 0.197 % at any corner (fs_cold_low). The charge bench shows the same effect in the charge: in the ``signoff run`` at 6b24cf5 its worst mismatch is 0.188 % at sf_cold_split, where the anodic plateau current exceeds the cathodic one by 0.19 % (506.17 uA against 505.22 uA), against 0.034 % at tt. The cure has no row of its own in the locked pending list.
+
+Findings of the channel benches
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 17
+     - A step on vdd5 reached the mirror through vcasc
+     - major
+     - Found by the supply bench, not by a review. A 100 mV step on vdd5 with 100 ns edges moved the electrode current by 0.78 LSB at tt and 0.99 LSB at ff_cold_low, against the 0.5 LSB row, where the plan estimated 0.05 LSB from the sink node's capacitance. The sink node lifted vcasc by 14 mV through the cascodes' overlap capacitance, the cascodes' sources and the mirror drains followed, and the mirror gate moved by 1.3 mV, which at about 5.9 mS of mirror transconductance (hand figure) is about 7 uA. The node voltages come from a probe of a copy of the tt run.
+     - sink_dac holds vcasc with a 4.7 pF MOS capacitor (nfet_g5v0d10v5, 70 um by 8 um, 3 fingers) right of the mirror array, inside the cell's outline. Ideal capacitors of 2 pF, 4 pF and 6 pF were tried first in copies of the runs at four corners, outside signoff. 4 pF left 0.22 LSB at the cold corners.
+     - The supply bench at all 23 corners, see row 1. At tt vcasc now rises 2 mV and the mirror gate 0.2 mV under the 100 ns step (probed in a copy of the tt run), and the step reads 0.149 LSB.
+

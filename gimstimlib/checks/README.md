@@ -125,14 +125,14 @@ tests/test_charge_crosscheck.py runs the script on the waveforms in tests/cases/
 
 ## Supply figures
 
-`gimstimlib/checks/supply_figures.py` is the post script of the channel's two supply benches. It measures how far the electrode current moves when a rail steps, and how much of a rail's ripple reaches it. It is written for signoff to start after each run of a deck, from the project's root, as `python3 -m gimstimlib.checks.supply_figures steps` for the step bench and `... ripple` for the ripple bench. Neither bench is in signoff/stim_channel.toml yet. Both benches run a full-scale cathodic phase, so the check takes the LSB as the current it reads divided by 63.
+`gimstimlib/checks/supply_figures.py` is the post script of the channel's two supply benches. It measures how far the electrode current moves when a rail steps, and how much of a rail's ripple reaches it. It is written for signoff to start after each run of a deck, from the project's root, as `python3 -m gimstimlib.checks.supply_figures steps` for the step bench and `... ripple` for the ripple bench. signoff/stim_channel.toml names it as the post script of the supply and ripple benches (benches/supply.sp and benches/ripple.sp). The supply_step row holds the supply bench at all 23 corners, and `make ripple` runs the ripple bench outside CI. Both benches run a full-scale cathodic phase, so the check takes the LSB as the current it reads divided by 63.
 
 ### Input
 
 | Subcommand | File in `$SIGNOFF_DIR` | Bench stimulus |
 |---|---|---|
 | `steps` | `supply_steps.txt` | 100 mV steps up and down, one rail at a time, with 10 ns edges on vdd18 and 100 ns and 10 ns edges on vdd5 |
-| `ripple` | `supply_ripple.txt` | Bursts of 50 mV amplitude sine ripple, one rail at a time, of 5 periods at 100 kHz, 10 at 1 MHz and 20 at 10 MHz, each starting at the nominal level going up |
+| `ripple` | `supply_ripple.txt` | Bursts of 50 mV amplitude sine ripple, one rail at a time, of 5 periods at 100 kHz and 10 at 1 MHz and at 10 MHz, each starting at the nominal level going up |
 
 With `--data FILE` you name the file instead. The deck writes it with wrdata under `wr_singlescale` and `wr_vecnames`. The first line must read `time electrode rail5 rail18`, and each further line holds four finite numbers in strictly rising time: the electrode current in A and the vdd5 and vdd18 pins in V. The file must end with a line end. Both rails come from ideal sources, so between edges and between bursts each stays constant to better than 1 uV. The file must start with both rails at nominal and end before the cathodic phase does, because the window of the last edge runs to the end of the file and the end of the phase would read as a deviation of 63 LSB.
 
