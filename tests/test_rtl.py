@@ -12,9 +12,17 @@ RTL = ROOT / "rtl"
 BENCHES = Path(__file__).parent / "rtl"
 FAULT = Path(__file__).parent / "faults" / "sequencer_live_code.patch"
 SHARED = ("sequencer_monitor.v", "sequencer_checker.v")
-NAMES = ("pulse", "monitor", "checker", "amplitude", "start", "reset")
+NAMES = ("pulse", "monitor", "checker", "amplitude", "start", "longest")
 PASS_LINE = re.compile(r"^PASS: (\w+)$", re.MULTILINE)
 FAIL_LINE = re.compile(r"^FAIL: .*$", re.MULTILINE)
+WINDOW_LINE = re.compile(r"^reset window: (\d+) to (\d+) clock periods of shorting from rising edge (\d+) "
+                         r"after the release of rst_n, in (\d+) recoveries; (\d+) start pulses in it ignored$",
+                         re.MULTILINE)
+
+# Durations in clock periods, and the longest that the 16-bit counter takes
+DURATIONS = ("CATHODIC", "INTERPHASE", "ANODIC", "SHORTING", "RESET_SHORTING", "GAP")
+RESET_SHORTING = 5000
+LONGEST = 65536
 
 # The RTL has no delays and no timescale of its own, so the warning that it
 # inherits none is switched off; every bench file sets 1ns/1ps.
@@ -39,11 +47,16 @@ def run(command, folder):
     return result
 
 
-def simulate(top, sources, folder):
+def overrides(top, parameters):
+    return [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+
+
+def simulate(top, sources, folder, parameters=None):
     """Compile the sources with iverilog in a folder of their own and run them with vvp."""
     folder.mkdir(parents=True, exist_ok=False)
     image = folder / f"{top}.vvp"
-    compiled = run([tool("iverilog"), *IVERILOG_FLAGS, "-s", top, "-o", image, *sources], folder)
+    compiled = run([tool("iverilog"), *IVERILOG_FLAGS, *overrides(top, parameters), "-s", top, "-o", image,
+                    *sources], folder)
     assert compiled.returncode == 0, f"iverilog failed on {top} (exit {compiled.returncode})"
     return run([tool("vvp"), "-n", image], folder)
 
@@ -52,8 +65,8 @@ def bench_sources(name, rtl):
     return [BENCHES / f"{name}_tb.v", *(BENCHES / shared for shared in SHARED), rtl / "sequencer.v"]
 
 
-def run_bench(name, rtl, folder):
-    return simulate(f"{name}_tb", bench_sources(name, rtl), folder)
+def run_bench(name, rtl, folder, parameters=None):
+    return simulate(f"{name}_tb", bench_sources(name, rtl), folder, parameters)
 
 
 def check_passed(result, top):
@@ -71,12 +84,68 @@ def test_bench(name, tmp_path):
     check_passed(run_bench(name, RTL, tmp_path / name), f"{name}_tb")
 
 
+# The reset bench at the default reset window and at a short one. The
+# window is counted from the release of rst_n after a reset in every state.
+
+@pytest.mark.parametrize("reset_shorting", [RESET_SHORTING, 7])
+def test_bench_reset_window(reset_shorting, tmp_path):
+    parameters = {} if reset_shorting == RESET_SHORTING else {"RESET_SHORTING": reset_shorting}
+    print(f"\nbench reset_tb on rtl/sequencer.v, RESET_SHORTING {reset_shorting}")
+    result = run_bench("reset", RTL, tmp_path / "reset", parameters)
+    check_passed(result, "reset_tb")
+    windows = WINDOW_LINE.findall(result.stdout)
+    assert len(windows) == 1, "reset_tb printed no reset window line"
+    shortest, longest, edge, recoveries, ignored = (int(value) for value in windows[0])
+    print(f"reset window {shortest} to {longest} periods from rising edge {edge} after the release, "
+          f"{recoveries} recoveries, {ignored} ignored starts")
+    assert shortest == longest == reset_shorting
+    assert edge == 3
+    assert recoveries >= 24 and ignored == 2 * recoveries
+
+
 def test_lint():
     print("\nverilator --lint-only -Wall rtl/sequencer.v")
     result = run([tool("verilator"), "--lint-only", "-Wall", RTL / "sequencer.v"], ROOT)
     assert result.returncode == 0, f"verilator exited with {result.returncode}"
     assert "%Warning" not in result.stdout + result.stderr
     assert "%Error" not in result.stdout + result.stderr
+
+
+# Durations that the counter cannot time are refused at elaboration
+
+def iverilog_elaborates(name, value, folder):
+    folder.mkdir(parents=True)
+    command = [tool("iverilog"), *IVERILOG_FLAGS, *overrides("sequencer", {name: value}), "-s", "sequencer",
+               "-o", folder / "sequencer.vvp", RTL / "sequencer.v"]
+    return run(command, folder)
+
+
+def verilator_elaborates(name, value, folder):
+    return run([tool("verilator"), "--lint-only", "-Wall", f"-G{name}={value}", RTL / "sequencer.v"], ROOT)
+
+
+ELABORATORS = {"iverilog": iverilog_elaborates, "verilator": verilator_elaborates}
+
+
+@pytest.mark.parametrize("elaborator", ELABORATORS)
+@pytest.mark.parametrize("name", DURATIONS)
+@pytest.mark.parametrize("value", [0, LONGEST + 1])
+def test_duration_refused(elaborator, name, value, tmp_path):
+    print(f"\n{elaborator} on rtl/sequencer.v with {name} = {value}: must be refused")
+    result = ELABORATORS[elaborator](name, value, tmp_path / "run")
+    assert result.returncode != 0, f"{elaborator} elaborated {name} = {value}"
+    assert f"sequencer: {name} must be 1 to {LONGEST} clock periods" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("elaborator", ELABORATORS)
+@pytest.mark.parametrize("name", DURATIONS)
+@pytest.mark.parametrize("value", [1, LONGEST])
+def test_duration_accepted(elaborator, name, value, tmp_path):
+    print(f"\n{elaborator} on rtl/sequencer.v with {name} = {value}: must elaborate")
+    result = ELABORATORS[elaborator](name, value, tmp_path / "run")
+    assert result.returncode == 0, f"{elaborator} refused {name} = {value}"
+    assert "must be 1 to" not in result.stdout + result.stderr
+    assert "%Warning" not in result.stdout + result.stderr
 
 
 # The planted fault

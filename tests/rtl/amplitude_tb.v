@@ -153,7 +153,7 @@ module amplitude_tb;
 
     // Stop a bench that hangs
     initial begin
-        #(20000 * PERIOD);
+        #(30000 * PERIOD);
         $display("FAIL: amplitude_tb timed out");
         $fatal(1);
     end

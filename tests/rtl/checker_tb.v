@@ -11,14 +11,15 @@ module checker_tb;
     localparam integer INTERPHASE = 3;
     localparam integer ANODIC = 5;
     localparam integer SHORTING = 6;
+    localparam integer RESET_SHORTING = 7;
     localparam integer GAP = 2;
 
     // Open periods after the reset period, for the second synchroniser stage and one gap
     localparam integer RECOVERY = 1 + GAP;
 
     // Variant 0 is nominal, then each duration one period longer and one shorter
-    localparam integer VARIANTS = 11;
-    localparam integer MASK_WIDTH = 9;
+    localparam integer VARIANTS = 13;
+    localparam integer MASK_WIDTH = 10;
 
     // Patterns as {top_e1, top_e2, bot_e1, bot_e2}
     localparam [3:0] NONE = 4'b0000;
@@ -51,13 +52,14 @@ module checker_tb;
             localparam integer DUT_ANODIC = ANODIC + (variant == 5) - (variant == 6);
             localparam integer DUT_SHORTING = SHORTING + (variant == 7) - (variant == 8);
             localparam integer DUT_GAP = GAP + (variant == 9) - (variant == 10);
+            localparam integer DUT_RESET_SHORTING = RESET_SHORTING + (variant == 11) - (variant == 12);
 
             wire [5:0] code;
             wire top_e1, top_e2, bot_e1, bot_e2, busy;
 
             sequencer #(
                 .CATHODIC(DUT_CATHODIC), .INTERPHASE(DUT_INTERPHASE), .ANODIC(DUT_ANODIC),
-                .SHORTING(DUT_SHORTING), .GAP(DUT_GAP)
+                .SHORTING(DUT_SHORTING), .RESET_SHORTING(DUT_RESET_SHORTING), .GAP(DUT_GAP)
             ) dut (
                 .clk(clk), .rst_n(variant_rst_n), .start(start), .amplitude(amplitude), .code(code),
                 .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
@@ -65,7 +67,7 @@ module checker_tb;
 
             sequencer_checker #(
                 .CATHODIC(CATHODIC), .INTERPHASE(INTERPHASE), .ANODIC(ANODIC),
-                .SHORTING(SHORTING), .GAP(GAP), .VERBOSE(0), .NAME("variant")
+                .SHORTING(SHORTING), .RESET_SHORTING(RESET_SHORTING), .GAP(GAP), .VERBOSE(0), .NAME("variant")
             ) timing (
                 .clk(clk), .rst_n(variant_rst_n), .code(code),
                 .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
@@ -87,7 +89,7 @@ module checker_tb;
 
     sequencer_checker #(
         .CATHODIC(CATHODIC), .INTERPHASE(INTERPHASE), .ANODIC(ANODIC),
-        .SHORTING(SHORTING), .GAP(GAP), .NAME("scripted")
+        .SHORTING(SHORTING), .RESET_SHORTING(RESET_SHORTING), .GAP(GAP), .NAME("scripted")
     ) scripted (
         .clk(clk), .rst_n(rst_n), .code(code),
         .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
@@ -128,7 +130,7 @@ module checker_tb;
                 hold(NONE, 1'b1, 6'd0, 1);
             else
                 hold(NONE, 1'b1, 6'd0, 1 + RECOVERY);
-            hold(SHORTING_PATTERN, 1'b1, 6'd0, SHORTING);
+            hold(SHORTING_PATTERN, 1'b1, 6'd0, fault == 8 ? SHORTING : RESET_SHORTING);
             hold(NONE, 1'b1, 6'd0, GAP);
             hold(NONE, 1'b0, 6'd0, 3);
             if (fault == 2) begin
@@ -184,8 +186,8 @@ module checker_tb;
 
     initial begin
         $timeformat(-6, 3, " us", 0);
-        $display("checker_tb: the timing checker expects cathodic %0d, interphase %0d, anodic %0d, shorting %0d, gap %0d periods",
-                 CATHODIC, INTERPHASE, ANODIC, SHORTING, GAP);
+        $display("checker_tb: the timing checker expects cathodic %0d, interphase %0d, anodic %0d, shorting %0d, reset shorting %0d, gap %0d periods",
+                 CATHODIC, INTERPHASE, ANODIC, SHORTING, RESET_SHORTING, GAP);
 
         // Run the sequencer variants through pulses back to back and a reset in mid-pulse
         $display("sequencer variants, each under a checker with the durations above:");
@@ -204,17 +206,19 @@ module checker_tb;
         // Compare each variant's flagged segments
         for (index = 0; index < VARIANTS; index = index + 1) begin
             case (index)
-                0: begin label = "nominal"; expected = 9'b000000000; end
-                1: begin label = "cathodic one longer"; expected = 9'b000000001; end
-                2: begin label = "cathodic one shorter"; expected = 9'b000000001; end
-                3: begin label = "interphase one longer"; expected = 9'b000000010; end
-                4: begin label = "interphase one shorter"; expected = 9'b000000010; end
-                5: begin label = "anodic one longer"; expected = 9'b000000100; end
-                6: begin label = "anodic one shorter"; expected = 9'b000000100; end
-                7: begin label = "shorting one longer"; expected = 9'b000010000; end
-                8: begin label = "shorting one shorter"; expected = 9'b000010000; end
-                9: begin label = "gap one longer"; expected = 9'b001101000; end
-                default: begin label = "gap one shorter"; expected = 9'b001101000; end
+                0: begin label = "nominal"; expected = 10'b0000000000; end
+                1: begin label = "cathodic one longer"; expected = 10'b0000000001; end
+                2: begin label = "cathodic one shorter"; expected = 10'b0000000001; end
+                3: begin label = "interphase one longer"; expected = 10'b0000000010; end
+                4: begin label = "interphase one shorter"; expected = 10'b0000000010; end
+                5: begin label = "anodic one longer"; expected = 10'b0000000100; end
+                6: begin label = "anodic one shorter"; expected = 10'b0000000100; end
+                7: begin label = "shorting one longer"; expected = 10'b0000010000; end
+                8: begin label = "shorting one shorter"; expected = 10'b0000010000; end
+                9: begin label = "gap one longer"; expected = 10'b0001101000; end
+                10: begin label = "gap one shorter"; expected = 10'b0001101000; end
+                11: begin label = "reset shorting one longer"; expected = 10'b1000000000; end
+                default: begin label = "reset shorting one shorter"; expected = 10'b1000000000; end
             endcase
             if (masks[index * MASK_WIDTH +: MASK_WIDTH] === expected
                     && pulse_counts[index * 32 +: 32] >= 3 && recovery_counts[index * 32 +: 32] == 2)
@@ -231,14 +235,15 @@ module checker_tb;
 
         // Script a correct sequence and then one fault at a time
         $display("scripted outputs:");
-        expect_script("correct sequence", 0, 9'b000000000, 1);
-        expect_script("anodic code differs from cathodic", 1, 9'b100000000, 1);
-        expect_script("code changes within the cathodic phase", 2, 9'b100000000, 1);
-        expect_script("code changes within the anodic phase", 3, 9'b100000000, 1);
-        expect_script("no interphase", 4, 9'b010000000, 0);
-        expect_script("busy low in the interphase", 5, 9'b010000000, 0);
-        expect_script("illegal pattern in shorting", 6, 9'b010000000, 0);
-        expect_script("no open period after the reset", 7, 9'b001000000, 1);
+        expect_script("correct sequence", 0, 10'b0000000000, 1);
+        expect_script("anodic code differs from cathodic", 1, 10'b0100000000, 1);
+        expect_script("code changes within the cathodic phase", 2, 10'b0100000000, 1);
+        expect_script("code changes within the anodic phase", 3, 10'b0100000000, 1);
+        expect_script("no interphase", 4, 10'b0010000000, 0);
+        expect_script("busy low in the interphase", 5, 10'b0010000000, 0);
+        expect_script("illegal pattern in shorting", 6, 10'b0010000000, 0);
+        expect_script("no open period after the reset", 7, 10'b0001000000, 1);
+        expect_script("pulse shorting after the reset", 8, 10'b1000000000, 1);
 
         if (failures == 0) begin
             $display("PASS: checker_tb");

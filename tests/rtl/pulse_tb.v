@@ -67,7 +67,7 @@ module pulse_tb;
 
     // Stop a bench that hangs
     initial begin
-        #(5000 * PERIOD);
+        #(10000 * PERIOD);
         $display("FAIL: pulse_tb timed out");
         $fatal(1);
     end
@@ -80,7 +80,7 @@ module pulse_tb;
         #(0.1 * PERIOD) rst_n = 1'b0;
         #(2.2 * PERIOD) rst_n = 1'b1;
         periods = 0;
-        while (busy !== 1'b0 && periods < 2000) begin
+        while (busy !== 1'b0 && periods < 6000) begin
             @(posedge clk);
             periods = periods + 1;
         end

@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter integer RESET_SHORTING = 5000
+);
 
     localparam integer PERIOD = 1000;
 
@@ -14,6 +16,10 @@ module reset_tb;
     localparam integer GAP = 1;
     localparam integer SYNC_STAGES = 2;
     localparam integer SHORTING_EDGE = SYNC_STAGES + GAP;
+    localparam integer TIMEOUT = 40 * (RESET_SHORTING + 2 * SHORTING);
+
+    // Amplitude of the start pulses that the reset window must ignore
+    localparam [5:0] IGNORED_AMPLITUDE = 6'd21;
 
     // First period of each state, counted from the edge that accepts start
     localparam integer INTERPHASE_START = CATHODIC;
@@ -44,11 +50,17 @@ module reset_tb;
     integer periods;
     integer shorting;
     integer gap;
+    integer measured = 0;
+    integer shortest = 0;
+    integer longest = 0;
+    integer ignored = 0;
     realtime released;
+    realtime shorting_rose;
+    realtime shorting_fell;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    sequencer dut (
+    sequencer #(.RESET_SHORTING(RESET_SHORTING)) dut (
         .clk(clk), .rst_n(rst_n), .start(start), .amplitude(amplitude), .code(code),
         .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
     );
@@ -58,7 +70,7 @@ module reset_tb;
         .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
     );
 
-    sequencer_checker #(.NAME("timing"), .VERBOSE(0)) timing (
+    sequencer_checker #(.RESET_SHORTING(RESET_SHORTING), .NAME("timing"), .VERBOSE(0)) timing (
         .clk(clk), .rst_n(rst_n), .code(code),
         .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
     );
@@ -93,7 +105,9 @@ module reset_tb;
             fail(message);
     endtask
 
-    // Assert the reset, hold it for some periods, release it and follow the recovery to idle
+    // Assert the reset, hold it for some periods, release it and follow the recovery to idle.
+    // Start is raised for one period in the middle and in the last period of the
+    // reset window, and must be ignored.
     task reset_and_recover;
         input integer hold;
         input integer release_delay;
@@ -127,11 +141,26 @@ module reset_tb;
                 if ({busy, top_e1, top_e2, bot_e1, bot_e2} !== SHORTING_OUTPUTS)
                     expect_cleared("the bridge did not stay open with busy high before shorting");
             end
+            shorting_rose = $realtime;
             shorting = 0;
-            while ({busy, top_e1, top_e2, bot_e1, bot_e2} === SHORTING_OUTPUTS && shorting < SHORTING + 10) begin
+            while ({busy, top_e1, top_e2, bot_e1, bot_e2} === SHORTING_OUTPUTS && shorting < RESET_SHORTING + 10) begin
+                if (code !== 6'd0)
+                    fail("the code was not zero in the reset window");
+                if (shorting == RESET_SHORTING / 2 || shorting == RESET_SHORTING - 1) begin
+                    amplitude = IGNORED_AMPLITUDE;
+                    start = 1'b1;
+                    ignored = ignored + 1;
+                end
                 next_edge;
+                start = 1'b0;
                 shorting = shorting + 1;
             end
+            shorting_fell = $realtime;
+            measured = measured + 1;
+            if (measured == 1 || shorting < shortest)
+                shortest = shorting;
+            if (measured == 1 || shorting > longest)
+                longest = shorting;
             gap = 0;
             while (busy === 1'b1 && gap < GAP + 10) begin
                 expect_cleared("the bridge did not stay open with busy high after shorting");
@@ -141,21 +170,23 @@ module reset_tb;
             expect_outputs(IDLE_OUTPUTS, "not idle after the recovery");
 
             // Compare with the expected recovery
-            if (edges == SHORTING_EDGE && shorting == SHORTING && gap == GAP)
-                $display("  released at %t: shorting from rising edge %0d for %0d periods, idle %0d period later",
-                         released, edges, shorting, gap);
+            if (edges == SHORTING_EDGE && shorting == RESET_SHORTING && gap == GAP)
+                $display("  released at %t: shorting from rising edge %0d for %0d periods (%.3f us), idle from rising edge %0d",
+                         released, edges, shorting, (shorting_fell - shorting_rose) / 1000.0, edges + shorting + gap);
             else
                 fail("recovery differs from the expected one");
             if (edges != SHORTING_EDGE)
                 $display("  shorting started on rising edge %0d after the release, expected %0d", edges, SHORTING_EDGE);
-            if (shorting != SHORTING)
-                $display("  shorting lasted %0d periods, expected %0d", shorting, SHORTING);
+            if (shorting != RESET_SHORTING)
+                $display("  shorting lasted %0d periods, expected %0d", shorting, RESET_SHORTING);
             if (gap != GAP)
                 $display("  busy fell %0d periods after shorting, expected %0d", gap, GAP);
 
-            // Stay idle without a start
-            repeat (5) next_edge;
-            expect_outputs(IDLE_OUTPUTS, "left idle without a start");
+            // Stay idle, with the starts in the window forgotten
+            repeat (5) begin
+                next_edge;
+                expect_outputs(IDLE_OUTPUTS, "left idle without a start");
+            end
         end
     endtask
 
@@ -211,14 +242,15 @@ module reset_tb;
 
     // Stop a bench that hangs
     initial begin
-        #(100000 * PERIOD);
+        #(TIMEOUT * PERIOD);
         $display("FAIL: reset_tb timed out");
         $fatal(1);
     end
 
     initial begin
         $timeformat(-6, 3, " us", 0);
-        $display("reset_tb: reset asserted in every state at the default durations");
+        $display("reset_tb: reset asserted in every state, reset shorting %0d periods, other durations default",
+                 RESET_SHORTING);
 
         // Power up in reset
         #(PERIOD / 10) rst_n = 1'b0;
@@ -259,10 +291,10 @@ module reset_tb;
         reset_in_recovery("the synchroniser wait", 0, OPEN_OUTPUTS, 300);
         reset_in_recovery("the synchroniser wait", SYNC_STAGES - 1, OPEN_OUTPUTS, 300);
         reset_in_recovery("the gap after the synchronised release", SYNC_STAGES, OPEN_OUTPUTS, 300);
-        reset_in_recovery("the recovery's shorting", SHORTING_EDGE, SHORTING_OUTPUTS, 1);
-        reset_in_recovery("the recovery's shorting", SHORTING_EDGE + SHORTING / 2, SHORTING_OUTPUTS, 300);
-        reset_in_recovery("the recovery's shorting", SHORTING_EDGE + SHORTING - 1, SHORTING_OUTPUTS, 999);
-        reset_in_recovery("the recovery's gap before idle", SHORTING_EDGE + SHORTING, OPEN_OUTPUTS, 300);
+        reset_in_recovery("the reset window", SHORTING_EDGE, SHORTING_OUTPUTS, 1);
+        reset_in_recovery("the reset window", SHORTING_EDGE + RESET_SHORTING / 2, SHORTING_OUTPUTS, 300);
+        reset_in_recovery("the reset window", SHORTING_EDGE + RESET_SHORTING - 1, SHORTING_OUTPUTS, 999);
+        reset_in_recovery("the recovery's gap before idle", SHORTING_EDGE + RESET_SHORTING, OPEN_OUTPUTS, 300);
 
         // Reset for 200 ns within one cathodic period
         cases = cases + 1;
@@ -294,7 +326,7 @@ module reset_tb;
         #398 rst_n = 1'b1;
         recovered = recovered + 1;
         periods = 0;
-        while (busy !== 1'b0 && periods < SHORTING + 20) begin
+        while (busy !== 1'b0 && periods < RESET_SHORTING + 20) begin
             next_edge;
             periods = periods + 1;
         end
@@ -307,8 +339,10 @@ module reset_tb;
         wait (busy === 1'b0);
         repeat (3) next_edge;
 
-        // Close with the monitor and the timing checker
+        // Close with the window length, the monitor and the timing checker
         $display("%0d cases", cases);
+        $display("reset window: %0d to %0d clock periods of shorting from rising edge %0d after the release of rst_n, in %0d recoveries; %0d start pulses in it ignored",
+                 shortest, longest, SHORTING_EDGE, measured, ignored);
         monitor.report;
         timing.report;
         if (timing.recoveries != recovered + 1 || timing.aborted != cut) begin

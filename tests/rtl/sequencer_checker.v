@@ -7,6 +7,7 @@ module sequencer_checker #(
     parameter integer INTERPHASE = 100,
     parameter integer ANODIC = 160,
     parameter integer SHORTING = 1000,
+    parameter integer RESET_SHORTING = 5000,
     parameter integer GAP = 1,
     parameter integer SYNC_STAGES = 2,
     parameter integer VERBOSE = 1,
@@ -43,7 +44,7 @@ module sequencer_checker #(
     localparam [3:0] RECOVERY_STEP = 4'd8;
     localparam [3:0] LOST_STEP = 4'd9;
 
-    // Bits of error_mask, one per measured segment and two for the rest
+    // Bits of error_mask, one per measured segment, one for the sequence and one for the code
     localparam integer CATHODIC_BIT = 0;
     localparam integer INTERPHASE_BIT = 1;
     localparam integer ANODIC_BIT = 2;
@@ -53,6 +54,7 @@ module sequencer_checker #(
     localparam integer RECOVERY_BIT = 6;
     localparam integer SEQUENCE_BIT = 7;
     localparam integer CODE_BIT = 8;
+    localparam integer RESET_SHORTING_BIT = 9;
 
     // After the synchronised release the sequencer waits one gap, so the
     // electrodes stay open for this many whole periods after the reset period
@@ -62,7 +64,7 @@ module sequencer_checker #(
     localparam integer PRINTED = 20;
 
     integer errors = 0;
-    reg [8:0] error_mask = 9'd0;
+    reg [9:0] error_mask = 10'd0;
     integer pulses = 0;
     integer recoveries = 0;
     integer aborted = 0;
@@ -74,6 +76,7 @@ module sequencer_checker #(
     integer anodic_periods = 0;
     integer shorting_gap_periods = 0;
     integer shorting_periods = 0;
+    integer reset_shorting_periods = 0;
     integer idle_gap_periods = 0;
     integer recovery_periods = 0;
     reg [5:0] cathodic_code = 6'd0;
@@ -243,8 +246,13 @@ module sequencer_checker #(
                     if (kind == SHORTING_PERIOD)
                         periods = periods + 1;
                     else if (kind == OPEN_PERIOD) begin
-                        measure(SHORTING_BIT, "shorting", SHORTING);
-                        shorting_periods = periods;
+                        if (recovering) begin
+                            measure(RESET_SHORTING_BIT, "reset shorting", RESET_SHORTING);
+                            reset_shorting_periods = periods;
+                        end else begin
+                            measure(SHORTING_BIT, "shorting", SHORTING);
+                            shorting_periods = periods;
+                        end
                         step = IDLE_GAP_STEP;
                         periods = 1;
                     end else
@@ -258,8 +266,8 @@ module sequencer_checker #(
                         if (recovering) begin
                             recoveries = recoveries + 1;
                             if (VERBOSE != 0)
-                                $display("%0s: recovery %0d: open %0d, shorting %0d, gap %0d periods, idle at %t",
-                                         NAME, recoveries, recovery_periods, shorting_periods, idle_gap_periods, $time);
+                                $display("%0s: recovery %0d: open %0d, reset shorting %0d, gap %0d periods, idle at %t",
+                                         NAME, recoveries, recovery_periods, reset_shorting_periods, idle_gap_periods, $time);
                         end else begin
                             pulses = pulses + 1;
                             if (VERBOSE != 0)
@@ -297,7 +305,7 @@ module sequencer_checker #(
     task restart;
         begin
             errors = 0;
-            error_mask = 9'd0;
+            error_mask = 10'd0;
             pulses = 0;
             recoveries = 0;
             aborted = 0;

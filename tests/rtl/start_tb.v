@@ -7,6 +7,7 @@ module start_case #(
     parameter integer INTERPHASE = 100,
     parameter integer ANODIC = 160,
     parameter integer SHORTING = 1000,
+    parameter integer RESET_SHORTING = 5000,
     parameter integer GAP = 1,
     parameter NAME = "case"
 ) (
@@ -32,7 +33,8 @@ module start_case #(
     integer periods;
 
     sequencer #(
-        .CATHODIC(CATHODIC), .INTERPHASE(INTERPHASE), .ANODIC(ANODIC), .SHORTING(SHORTING), .GAP(GAP)
+        .CATHODIC(CATHODIC), .INTERPHASE(INTERPHASE), .ANODIC(ANODIC), .SHORTING(SHORTING),
+        .RESET_SHORTING(RESET_SHORTING), .GAP(GAP)
     ) dut (
         .clk(clk), .rst_n(rst_n), .start(start), .amplitude(amplitude), .code(code),
         .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
@@ -44,8 +46,8 @@ module start_case #(
     );
 
     sequencer_checker #(
-        .CATHODIC(CATHODIC), .INTERPHASE(INTERPHASE), .ANODIC(ANODIC), .SHORTING(SHORTING), .GAP(GAP),
-        .NAME(NAME)
+        .CATHODIC(CATHODIC), .INTERPHASE(INTERPHASE), .ANODIC(ANODIC), .SHORTING(SHORTING),
+        .RESET_SHORTING(RESET_SHORTING), .GAP(GAP), .NAME(NAME)
     ) timing (
         .clk(clk), .rst_n(rst_n), .code(code),
         .top_e1(top_e1), .top_e2(top_e2), .bot_e1(bot_e1), .bot_e2(bot_e2), .busy(busy)
@@ -75,7 +77,7 @@ module start_case #(
     task wait_idle;
         begin
             periods = 0;
-            while (busy !== 1'b0 && periods < 2 * LENGTH + 10) begin
+            while (busy !== 1'b0 && periods < 2 * LENGTH + RESET_SHORTING + 10) begin
                 next_edge;
                 periods = periods + 1;
             end
@@ -85,8 +87,8 @@ module start_case #(
     initial begin
         #(PERIOD / 10) rst_n = 1'b0;
         wait (go === 1'b1);
-        $display("%0s: cathodic %0d, interphase %0d, anodic %0d, shorting %0d, gap %0d periods",
-                 NAME, CATHODIC, INTERPHASE, ANODIC, SHORTING, GAP);
+        $display("%0s: cathodic %0d, interphase %0d, anodic %0d, shorting %0d, reset shorting %0d, gap %0d periods",
+                 NAME, CATHODIC, INTERPHASE, ANODIC, SHORTING, RESET_SHORTING, GAP);
         values[0] = 6'd7;
         values[1] = 6'd56;
         values[2] = 6'd63;
@@ -179,18 +181,18 @@ module start_tb;
     start_case #(.NAME("default")) default_durations (
         .clk(clk), .go(go[0]), .done(done[0]), .failures(failures[0]));
     start_case #(
-        .CATHODIC(3), .INTERPHASE(2), .ANODIC(3), .SHORTING(5), .GAP(1), .NAME("short")
+        .CATHODIC(3), .INTERPHASE(2), .ANODIC(3), .SHORTING(5), .RESET_SHORTING(6), .GAP(1), .NAME("short")
     ) short_durations (.clk(clk), .go(go[1]), .done(done[1]), .failures(failures[1]));
     start_case #(
-        .CATHODIC(5), .INTERPHASE(2), .ANODIC(3), .SHORTING(4), .GAP(2), .NAME("uneven")
+        .CATHODIC(5), .INTERPHASE(2), .ANODIC(3), .SHORTING(4), .RESET_SHORTING(7), .GAP(2), .NAME("uneven")
     ) uneven_durations (.clk(clk), .go(go[2]), .done(done[2]), .failures(failures[2]));
     start_case #(
-        .CATHODIC(1), .INTERPHASE(1), .ANODIC(1), .SHORTING(1), .GAP(1), .NAME("minimum")
+        .CATHODIC(1), .INTERPHASE(1), .ANODIC(1), .SHORTING(1), .RESET_SHORTING(1), .GAP(1), .NAME("minimum")
     ) minimum_durations (.clk(clk), .go(go[3]), .done(done[3]), .failures(failures[3]));
 
     // Stop a bench that hangs
     initial begin
-        #(20000 * PERIOD);
+        #(40000 * PERIOD);
         $display("FAIL: start_tb timed out");
         $fatal(1);
     end
