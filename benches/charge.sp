@@ -38,9 +38,9 @@ xload_10k in_10k e2 load_10k
 .option method=gear
 
 .control
-* Run to 5 us past the anodic phase, which ends near 460.5 us. The
+* Run to 5 us past the anodic phase, which ends near 540.5 us. The
 * shorting window belongs to the residual bench.
-tran 0.5u 466u
+tran 0.5u 546u
 
 * Phase edges from the enables at the channel's pins
 meas tran cathodic_start when v(bot_e1)=$&logic_half rise=1
@@ -53,7 +53,7 @@ meas tran anodic_end when v(bot_e2)=$&logic_half fall=1
 * one from there to the end of the run.
 let cathodic_from = cathodic_start - 1u
 let middle = (cathodic_end + anodic_start) / 2
-let run_end = 466u
+let run_end = 546u
 if not (cathodic_from > 0 & middle > cathodic_end & anodic_end < run_end)
   echo Error: the enables give no complete pulse
   quit 1

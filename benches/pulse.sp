@@ -36,24 +36,24 @@ xdrive_code0 in_code0 code0 vdrive vss driver
 .option method=gear
 
 .control
-tran 0.5u 470u 30u
+tran 0.5u 550u 110u
 
 * Sink current, its value in the middle of each phase and half of it
 let sink_current = -i(vout)
-meas tran cathodic_current find sink_current at=120u
-meas tran anodic_current find sink_current at=380u
+meas tran cathodic_current find sink_current at=200u
+meas tran anodic_current find sink_current at=460u
 let half_cathodic = cathodic_current / 2
 let half_anodic = anodic_current / 2
 
 * Edges of both phases at half the current
-meas tran cathodic_start when sink_current=$&half_cathodic rise=1 td=35u
-meas tran cathodic_end when sink_current=$&half_cathodic fall=1 td=120u
-meas tran anodic_start when sink_current=$&half_anodic rise=1 td=260u
-meas tran anodic_end when sink_current=$&half_anodic fall=1 td=380u
+meas tran cathodic_start when sink_current=$&half_cathodic rise=1 td=115u
+meas tran cathodic_end when sink_current=$&half_cathodic fall=1 td=200u
+meas tran anodic_start when sink_current=$&half_anodic rise=1 td=340u
+meas tran anodic_end when sink_current=$&half_anodic fall=1 td=460u
 
 * Charge of each phase, edges included
-meas tran cathodic_charge integ sink_current from=35u to=260u
-meas tran anodic_charge integ sink_current from=260u to=470u
+meas tran cathodic_charge integ sink_current from=115u to=340u
+meas tran anodic_charge integ sink_current from=340u to=550u
 
 * Figures in us, nC and uA
 let cathodic_us = (cathodic_end - cathodic_start) * 1e6

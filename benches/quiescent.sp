@@ -20,10 +20,10 @@ xload load e2 load_3k7
 .option method=gear
 
 .control
-* Run to 5 us past the anodic phase, which ends near 460.5 us. Shorting
+* Run to 5 us past the anodic phase, which ends near 540.5 us. Shorting
 * draws no current from the channel's pins and is left out.
 save all @iref[current]
-tran 0.5u 466u
+tran 0.5u 546u
 
 * State changes from the enables at the channel's pins. Idle begins one
 * 20 ns gap after the power-up shorting enables fall, so its window starts

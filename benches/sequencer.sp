@@ -6,13 +6,19 @@
 *   .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
 
 * Clock, start and amplitude for the sequencer. After power-up the
-* sequencer shorts the electrodes for 1000 clock periods before it accepts
-* start. The clock runs at 50 MHz until 30 us to pass that window in 20 us,
-* which no figure reads, and at 1 MHz from then on.
+* sequencer runs its reset shorting window of 5000 clock periods and is
+* idle from rising edge 5004. The clock runs at 50 MHz until 110 us to pass
+* that window in about 100.1 us, which no figure reads, and at 1 MHz from
+* then on. After the switch from 50 MHz the 1 MHz rising edges fall half a
+* microsecond after each whole one, where the decks' times expect them.
+* Note that d_osc drops edges without an error at higher clocks with the
+* decks' 0.5 us maximum step. In the pulse bench 125 MHz kept every edge,
+* 150 MHz ended the window 836 periods late, and at 200 MHz it had not
+* ended by 470 us.
 aclock clock_select clk clock
-vclock clock_select 0 pwl(0 0 30u 0 30.01u 1)
+vclock clock_select 0 pwl(0 0 110u 0 110.01u 1)
 .model clock d_osc cntl_array=[0 1] freq_array=[50Meg 1Meg]
-vstart start_level 0 pwl(0 0 40.2u 0 40.21u 1 41.2u 1 41.21u 0)
+vstart start_level 0 pwl(0 0 120.2u 0 120.21u 1 121.2u 1 121.21u 0)
 vreset reset_level 0 1
 vamplitude5 amplitude_level5 0 {floor(amplitude / 32) - 2 * floor(amplitude / 64)}
 vamplitude4 amplitude_level4 0 {floor(amplitude / 16) - 2 * floor(amplitude / 32)}

@@ -88,7 +88,7 @@ def test_pulse_ran_at_full_scale(figures, phase):
 def test_windows_follow_the_enables(figures):
     starts = [figures[f"{state}_start"] * 1e6 for state in WINDOWS] + [figures["anodic_end"] * 1e6]
     print("state changes at " + ", ".join(f"{start:.3f}" for start in starts) + " us")
-    assert starts[0] == pytest.approx(20.0, abs=0.5)
+    assert starts[0] == pytest.approx(100.0, abs=0.5)
     assert [b - a for a, b in zip(starts[1:], starts[2:])] == pytest.approx([160, 100, 160], abs=0.01)
 
 
@@ -180,9 +180,9 @@ def test_selection_fails_on_a_missing_branch(tmp_path):
     assert re.search(r"^Error", output, re.MULTILINE)
 
 
-GOOD_TIMES = {"idle_from": 25.05e-6, "cathodic_start": 40.5e-6, "cathodic_from": 45.5e-6,
-              "interphase_start": 200.5e-6, "interphase_from": 205.5e-6, "anodic_start": 300.5e-6,
-              "anodic_from": 305.5e-6, "anodic_end": 460.5e-6}
+GOOD_TIMES = {"idle_from": 105.05e-6, "cathodic_start": 120.5e-6, "cathodic_from": 125.5e-6,
+              "interphase_start": 280.5e-6, "interphase_from": 285.5e-6, "anodic_start": 380.5e-6,
+              "anodic_from": 385.5e-6, "anodic_end": 540.5e-6}
 WINDOW_EDGES = [("idle_from", "cathodic_start"), ("cathodic_from", "interphase_start"),
                 ("interphase_from", "anodic_start"), ("anodic_from", "anodic_end")]
 
