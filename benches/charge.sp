@@ -13,6 +13,8 @@ vquiet18 disturb18 0 0
 * which only the 3.7 kOhm row needs, cost one pulse each.
 .param use_10k = 0
 .param amplitude = {63 - 31 * use_10k}
+* No reset within the run
+.param reset_at = 1
 
 * Both loads hang from node load, the one not in use behind 1 TOhm. A
 * netlist .if would choose one, but in ngspice 45 it stopped the kit's

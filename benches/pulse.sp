@@ -16,6 +16,8 @@ iref 0 iref 8u
 
 * Sequencer stimulus, full scale unless a run sets the amplitude
 .param amplitude = 63
+* No reset within the run
+.param reset_at = 1
 .include $ROOT/benches/sequencer.sp
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
 .csparam amplitude_code = {amplitude}

@@ -8,6 +8,8 @@ vquiet18 disturb18 0 0
 
 * Sequencer stimulus at full scale
 .param amplitude = 63
+* No reset within the run
+.param reset_at = 1
 .include $ROOT/benches/sequencer.sp
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
 

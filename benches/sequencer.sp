@@ -1,6 +1,8 @@
 * Sequencer stimulus
 * The bridges drive the harness's inputs in_code5 to in_code0 and in_top_e1
-* to in_bot_e2. The deck sets the pulse's code in .param amplitude. signoff
+* to in_bot_e2. The deck sets the pulse's code in .param amplitude, and in
+* .param reset_at the time at which rst_n falls for 2 us; a deck without a
+* reset puts it past its run. signoff
 * substitutes $ROOT only in the deck, so each deck holds the .model line of
 * the sequencer itself:
 *   .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
@@ -19,7 +21,7 @@ aclock clock_select clk clock
 vclock clock_select 0 pwl(0 0 110u 0 110.01u 1)
 .model clock d_osc cntl_array=[0 1] freq_array=[50Meg 1Meg]
 vstart start_level 0 pwl(0 0 120.2u 0 120.21u 1 121.2u 1 121.21u 0)
-vreset reset_level 0 1
+vreset reset_level 0 pwl(0 1 {reset_at} 1 {reset_at + 10n} 0 {reset_at + 2u} 0 {reset_at + 2.01u} 1)
 vamplitude5 amplitude_level5 0 {floor(amplitude / 32) - 2 * floor(amplitude / 64)}
 vamplitude4 amplitude_level4 0 {floor(amplitude / 16) - 2 * floor(amplitude / 32)}
 vamplitude3 amplitude_level3 0 {floor(amplitude / 8) - 2 * floor(amplitude / 16)}

@@ -1,0 +1,81 @@
+Residual voltage of the channel after shorting, one pulse into each load
+.include $ROOT/benches/channel.sp
+.include $ROOT/benches/loads.sp
+
+* Quiet supplies
+vquiet5 disturb5 0 0
+vquiet18 disturb18 0 0
+
+* Load of each analysis. The first is full scale into 3.7 kOhm and 240 nF,
+* the second, after alterparam, code 32 into 10 kOhm, 100 nF and 10 MOhm.
+* Both loads hang from node load, the one not in use behind 1 TOhm, as in
+* the charge bench.
+.param use_10k = 0
+.param amplitude = {63 - 31 * use_10k}
+rselect_3k7 load in_3k7 {use_10k > 0.5 ? 1e12 : 1e-3}
+rselect_10k load in_10k {use_10k > 0.5 ? 1e-3 : 1e12}
+xload_3k7 in_3k7 e2 load_3k7
+xload_10k in_10k e2 load_10k
+
+* Start with the load discharged
+.ic v(e1)={vdd5} v(e2)={vdd5}
+
+* Sequencer stimulus, no reset within the run
+.param reset_at = 1
+.include $ROOT/benches/sequencer.sp
+.model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
+
+.csparam logic_half = {vdd / 2}
+
+* Integrate with Gear's method, as the pulse bench does
+.option method=gear
+
+.control
+* The pulse starts near 120.5 us and the shorting window ends near
+* 1541.5 us, after which every switch is open. The run ends 53.5 us later.
+* Each analysis prints its load's current at 200 us, in the cathodic phase,
+* to show which load and code it ran.
+let run_end = 1595u
+
+* 3.7 kOhm load
+tran 0.5u 1595u
+meas tran shorting_end when v(top_e2)=$&logic_half fall=last
+let residual_at = shorting_end + 50u
+if not (shorting_end > 1000u & residual_at < run_end)
+  echo Error: the enables give no shorting window that ends inside the run
+  quit 1
+end
+let electrode_voltage = v(e1) - v(e2)
+let electrode_current = -i(vmeter)
+meas tran residual_3k7 find electrode_voltage at=$&residual_at
+let residual_3k7_mv = abs(residual_3k7) * 1000
+let shorting_end_3k7_us = shorting_end * 1e6
+meas tran cathodic_3k7 find electrode_current at=200u
+let cathodic_3k7_ua = cathodic_3k7 * 1e6
+print residual_3k7_mv shorting_end_3k7_us cathodic_3k7_ua
+
+* 10 kOhm load
+alterparam use_10k = 1
+reset
+tran 0.5u 1595u
+meas tran shorting_end when v(top_e2)=$&logic_half fall=last
+let residual_at = shorting_end + 50u
+if not (shorting_end > 1000u & residual_at < run_end)
+  echo Error: the enables give no shorting window that ends inside the run
+  quit 1
+end
+let electrode_voltage = v(e1) - v(e2)
+let electrode_current = -i(vmeter)
+meas tran residual_10k find electrode_voltage at=$&residual_at
+let residual_10k_mv = abs(residual_10k) * 1000
+let shorting_end_10k_us = shorting_end * 1e6
+meas tran cathodic_10k find electrode_current at=200u
+let cathodic_10k_ua = cathodic_10k * 1e6
+print residual_10k_mv shorting_end_10k_us cathodic_10k_ua
+
+* Report the CPU time of this ngspice process. ngspice substitutes $name
+* even inside quotes, and the sign-off tool cuts a line at " $ " as at a
+* comment, so the awk fields are written as "($ 14+$ 15)".
+echo cpu_s = `awk '{"getconf CLK_TCK"|getline t; print ($ 14+$ 15)/t}' /proc/$$/stat`
+.endc
+.end
