@@ -6,23 +6,13 @@ Charge balance of the channel, one biphasic pulse from the sequencer
 vquiet5 disturb5 0 0
 vquiet18 disturb18 0 0
 
-* Load of the run. By default the pulse is full scale into 3.7 kOhm and
-* 240 nF. With use_10k = 1 it is code 32 into 10 kOhm, 100 nF and
-* 10 MOhm, the largest power of two within compliance there (plan,
-* Compliance). A run simulates one load, so that the mismatch samples,
-* which only the 3.7 kOhm row needs, cost one pulse each.
-.param use_10k = 0
-.param amplitude = {63 - 31 * use_10k}
+* Full scale into 3.7 kOhm and 240 nF. The residual bench measures the
+* charges of code 32 into the 10 kOhm load in its own run of that pulse.
+.param amplitude = 63
+xload_3k7 load e2 load_3k7
+
 * No reset within the run
 .param reset_at = 1
-
-* Both loads hang from node load, the one not in use behind 1 TOhm. A
-* netlist .if would choose one, but in ngspice 45 it stopped the kit's
-* model parameters from resolving.
-rselect_3k7 load in_3k7 {use_10k > 0.5 ? 1e12 : 1e-3}
-rselect_10k load in_10k {use_10k > 0.5 ? 1e-3 : 1e12}
-xload_3k7 in_3k7 e2 load_3k7
-xload_10k in_10k e2 load_10k
 
 * Start with the load discharged. With every switch open the operating
 * point leaves both electrodes floating, and the load's capacitor then
@@ -34,7 +24,6 @@ xload_10k in_10k e2 load_10k
 .model sequencer d_cosim simulation="$ROOT/build/dcosim/sequencer.so"
 
 .csparam logic_half = {vdd / 2}
-.csparam ten_k = {use_10k}
 
 * Integrate with Gear's method, as the pulse bench does
 .option method=gear
@@ -64,11 +53,7 @@ end
 * Electrode current, positive in the cathodic direction from e2 through
 * the load to e1, and the load capacitor's voltage
 let electrode = -i(vmeter)
-if ten_k = 1
-  let capacitor = v(xload_10k.mid) - v(e2)
-else
-  let capacitor = v(xload_3k7.mid) - v(e2)
-end
+let capacitor = v(xload_3k7.mid) - v(e2)
 
 * Charge of each phase
 meas tran cathodic_charge integ electrode from=$&cathodic_from to=$&middle
@@ -91,36 +76,17 @@ set wr_singlescale
 set wr_vecnames
 let bottom_e1 = v(bot_e1)
 let bottom_e2 = v(bot_e2)
-if ten_k = 1
-  wrdata charge_10k.txt electrode capacitor bottom_e1 bottom_e2
-else
-  wrdata charge_3k7.txt electrode capacitor bottom_e1 bottom_e2
-end
+wrdata charge_3k7.txt electrode capacitor bottom_e1 bottom_e2
 
 * Figures in nC, %, V and uA; the anodic charge flows the other way
-let q_cathodic = cathodic_charge * 1e9
-let q_anodic = -anodic_charge * 1e9
-let mismatch = 100 * abs(q_cathodic - q_anodic) / ((q_cathodic + q_anodic) / 2)
+let q_cathodic_nc = cathodic_charge * 1e9
+let q_anodic_nc = -anodic_charge * 1e9
+let mismatch_pct = 100 * abs(q_cathodic_nc - q_anodic_nc) / ((q_cathodic_nc + q_anodic_nc) / 2)
+let capacitor_cathodic_v = cathodic_capacitor
+let capacitor_anodic_v = anodic_capacitor
 let cathodic_ua = cathodic_plateau * 1e6
 let anodic_ua = -anodic_plateau * 1e6
-if ten_k = 1
-  let q_cathodic_10k_nc = q_cathodic
-  let q_anodic_10k_nc = q_anodic
-  let mismatch_10k_pct = mismatch
-  let capacitor_cathodic_10k_v = cathodic_capacitor
-  let capacitor_anodic_10k_v = anodic_capacitor
-  let cathodic_10k_ua = cathodic_ua
-  let anodic_10k_ua = anodic_ua
-  print q_cathodic_10k_nc q_anodic_10k_nc mismatch_10k_pct capacitor_cathodic_10k_v capacitor_anodic_10k_v
-  print cathodic_10k_ua anodic_10k_ua
-else
-  let q_cathodic_nc = q_cathodic
-  let q_anodic_nc = q_anodic
-  let mismatch_pct = mismatch
-  let capacitor_cathodic_v = cathodic_capacitor
-  let capacitor_anodic_v = anodic_capacitor
-  print q_cathodic_nc q_anodic_nc mismatch_pct capacitor_cathodic_v capacitor_anodic_v cathodic_ua anodic_ua
-end
+print q_cathodic_nc q_anodic_nc mismatch_pct capacitor_cathodic_v capacitor_anodic_v cathodic_ua anodic_ua
 
 * Report the CPU time of this ngspice process. ngspice substitutes $name
 * even inside quotes, and the sign-off tool cuts a line at " $ " as at a

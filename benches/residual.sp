@@ -7,7 +7,8 @@ vquiet5 disturb5 0 0
 vquiet18 disturb18 0 0
 
 * Load of each analysis. The first is full scale into 3.7 kOhm and 240 nF,
-* the second, after alterparam, code 32 into 10 kOhm, 100 nF and 10 MOhm.
+* the second, after alterparam, code 32 into 10 kOhm, 100 nF and 10 MOhm,
+* whose charges this bench measures in place of the charge bench.
 * Both loads hang from node load, the one not in use behind 1 TOhm, as in
 * the charge bench.
 .param use_10k = 0
@@ -33,8 +34,9 @@ xload_10k in_10k e2 load_10k
 .control
 * The pulse starts near 120.5 us and the shorting window ends near
 * 1541.5 us, after which every switch is open. The run ends 53.5 us later.
-* Each analysis prints its load's current at 200 us, in the cathodic phase,
-* to show which load and code it ran.
+* The 3.7 kOhm analysis prints its load's current at 200 us, in the
+* cathodic phase, and the 10 kOhm one its plateau currents, to show which
+* load and code each ran.
 let run_end = 1595u
 
 * 3.7 kOhm load
@@ -46,11 +48,11 @@ if not (shorting_end > 1000u & residual_at < run_end)
   quit 1
 end
 let electrode_voltage = v(e1) - v(e2)
-let electrode_current = -i(vmeter)
+let electrode = -i(vmeter)
 meas tran residual_3k7 find electrode_voltage at=$&residual_at
 let residual_3k7_mv = abs(residual_3k7) * 1000
 let shorting_end_3k7_us = shorting_end * 1e6
-meas tran cathodic_3k7 find electrode_current at=200u
+meas tran cathodic_3k7 find electrode at=200u
 let cathodic_3k7_ua = cathodic_3k7 * 1e6
 print residual_3k7_mv shorting_end_3k7_us cathodic_3k7_ua
 
@@ -65,13 +67,56 @@ if not (shorting_end > 1000u & residual_at < run_end)
   quit 1
 end
 let electrode_voltage = v(e1) - v(e2)
-let electrode_current = -i(vmeter)
+let electrode = -i(vmeter)
 meas tran residual_10k find electrode_voltage at=$&residual_at
 let residual_10k_mv = abs(residual_10k) * 1000
 let shorting_end_10k_us = shorting_end * 1e6
-meas tran cathodic_10k find electrode_current at=200u
-let cathodic_10k_ua = cathodic_10k * 1e6
-print residual_10k_mv shorting_end_10k_us cathodic_10k_ua
+print residual_10k_mv shorting_end_10k_us
+
+* Charge of each phase into the 10 kOhm load, which the charge bench leaves
+* to this analysis: windows as in the charge bench, the cathodic one from
+* 1 us before its start to the middle of the interphase, the anodic one from
+* there to 5.5 us after its end
+meas tran cathodic_start when v(bot_e1)=$&logic_half rise=1
+meas tran cathodic_end when v(bot_e1)=$&logic_half fall=1
+meas tran anodic_start when v(bot_e2)=$&logic_half rise=1
+meas tran anodic_end when v(bot_e2)=$&logic_half fall=1
+let cathodic_from = cathodic_start - 1u
+let middle = (cathodic_end + anodic_start) / 2
+let anodic_to = anodic_end + 5.5u
+if not (cathodic_from > 0 & middle > cathodic_end & anodic_to < shorting_end)
+  echo Error: the enables give no complete pulse before the shorting window ends
+  quit 1
+end
+let capacitor = v(xload_10k.mid) - v(e2)
+meas tran cathodic_charge integ electrode from=$&cathodic_from to=$&middle
+meas tran anodic_charge integ electrode from=$&middle to=$&anodic_to
+let cathodic_plateau_from = cathodic_start + 5u
+let cathodic_plateau_to = cathodic_end - 5u
+let anodic_plateau_from = anodic_start + 5u
+let anodic_plateau_to = anodic_end - 5u
+meas tran cathodic_plateau avg electrode from=$&cathodic_plateau_from to=$&cathodic_plateau_to
+meas tran anodic_plateau avg electrode from=$&anodic_plateau_from to=$&anodic_plateau_to
+meas tran cathodic_capacitor find capacitor at=$&cathodic_end
+meas tran anodic_capacitor find capacitor at=$&anodic_end
+
+* Write the waveform for the charge cross-check
+set wr_singlescale
+set wr_vecnames
+let bottom_e1 = v(bot_e1)
+let bottom_e2 = v(bot_e2)
+wrdata charge_10k.txt electrode capacitor bottom_e1 bottom_e2
+
+* Figures in nC, %, V and uA; the anodic charge flows the other way
+let q_cathodic_10k_nc = cathodic_charge * 1e9
+let q_anodic_10k_nc = -anodic_charge * 1e9
+let mismatch_10k_pct = 100 * abs(q_cathodic_10k_nc - q_anodic_10k_nc) / ((q_cathodic_10k_nc + q_anodic_10k_nc) / 2)
+let capacitor_cathodic_10k_v = cathodic_capacitor
+let capacitor_anodic_10k_v = anodic_capacitor
+let cathodic_10k_ua = cathodic_plateau * 1e6
+let anodic_10k_ua = -anodic_plateau * 1e6
+print q_cathodic_10k_nc q_anodic_10k_nc mismatch_10k_pct capacitor_cathodic_10k_v capacitor_anodic_10k_v
+print cathodic_10k_ua anodic_10k_ua
 
 * Report the CPU time of this ngspice process. ngspice substitutes $name
 * even inside quotes, and the sign-off tool cuts a line at " $ " as at a

@@ -111,3 +111,27 @@ def test_run_folder_names_the_load(tmp_path):
 
 def test_data_without_load_fails():
     assert run("--data", str(CASES / "exact_3k7.txt")).returncode == 2
+
+
+def test_anodic_window_ends_before_a_shorting_window():
+    # The residual bench's waveform runs on through shorting; current after the
+    # anodic window's end must not count, and a file that stops short of it fails
+    waveform = crosscheck.read_waveform(CASES / "exact_3k7.txt")
+    clean = crosscheck.phases(waveform, crosscheck.LOADS["3k7"])
+    extended = {name: list(column) for name, column in waveform.items()}
+    for step in range(1, 101):
+        extended["time"].append(waveform["time"][-1] + step * 2e-6)
+        extended["electrode"].append(-50e-6)
+        extended["capacitor"].append(waveform["capacitor"][-1] + step * 2e-6 * 50e-6 / 240e-9)
+        extended["bottom_e1"].append(0.0)
+        extended["bottom_e2"].append(0.0)
+    found = crosscheck.phases(extended, crosscheck.LOADS["3k7"])
+    for before, after in zip(clean, found):
+        print(f"{before.name}: {before.integral * 1e9:.6f} nC, {after.integral * 1e9:.6f} nC with shorting after it")
+        assert after.integral == pytest.approx(before.integral, rel=1e-12)
+
+    # The exact pulse's anodic enable falls at 461 us and the file ends at 466 us
+    short = {name: [value for time, value in zip(waveform["time"], column) if time <= 465e-6]
+             for name, column in waveform.items()}
+    with pytest.raises(crosscheck.DataError):
+        crosscheck.phases(short, crosscheck.LOADS["3k7"])

@@ -33,7 +33,7 @@ def results():
         pytest.fail("signoff is not on the PATH")
     if not (ROOT / "build" / "dcosim" / "sequencer.so").is_file():
         pytest.fail("build/dcosim/sequencer.so is missing; run make sequencer")
-    command = ["signoff", "sim", CONFIG, "recovery", "--corner", "tt", "--out", str(OUT)]
+    command = ["signoff", "sim", CONFIG, "recovery", "--corner", "tt", "--schematic", "--out", str(OUT)]
     print("running " + " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     print(result.stdout)

@@ -10,8 +10,10 @@ from gimstimlib.checks.table import DataError, read_table, run_folder
 
 COLUMNS = ["time", "electrode", "capacitor", "bottom_e1", "bottom_e2"]
 
-# The cathodic window opens this long before the cathodic enable rises
+# The cathodic window opens this long before the cathodic enable rises, and
+# the anodic window closes this long after the anodic enable falls
 LEAD = 1e-6
+TAIL = 5e-6
 
 
 @dataclass(frozen=True)
@@ -97,12 +99,16 @@ def phases(waveform, load):
     level = max(max(waveform["bottom_e1"]), max(waveform["bottom_e2"])) / 2
     cathodic_start, cathodic_end = edges(time, waveform["bottom_e1"], level, "bottom_e1")
     anodic_start, anodic_end = edges(time, waveform["bottom_e2"], level, "bottom_e2")
-    if not (cathodic_start - LEAD > time[0] and cathodic_end < anodic_start and anodic_end < time[-1]):
+    if not (cathodic_start - LEAD > time[0] and cathodic_end < anodic_start
+            and anodic_end + TAIL <= time[-1] + 1e-12):
         raise DataError("the enables do not give a cathodic phase, then an anodic one, inside the waveform")
 
-    # Windows with both edges of each phase, split in the middle of the interphase
+    # Windows with both edges of each phase, split in the middle of the
+    # interphase. The anodic one ends before the shorting window of a waveform
+    # that runs on.
     middle = (cathodic_end + anodic_start) / 2
-    windows = {"cathodic": (cathodic_start - LEAD, middle, 1), "anodic": (middle, time[-1], -1)}
+    windows = {"cathodic": (cathodic_start - LEAD, middle, 1),
+               "anodic": (middle, min(anodic_end + TAIL, time[-1]), -1)}
     found = []
     for name, (start, end, sign) in windows.items():
         current = integral(time, waveform["electrode"], start, end)

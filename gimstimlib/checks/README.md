@@ -98,20 +98,20 @@ tests/test_compliance.py runs the script on the cases in tests/cases/compliance/
 
 ## Charge cross-check
 
-`gimstimlib/checks/charge_crosscheck.py` is the post script of the charge bench (benches/charge.sp). It computes each phase's charge a second way, from the load capacitor's voltage, and compares it with the charge integrated from the electrode current. signoff starts it after each run of the deck as `python3 -m gimstimlib.checks.charge_crosscheck`.
+`gimstimlib/checks/charge_crosscheck.py` is the post script of the charge bench (benches/charge.sp) and of the residual bench (benches/residual.sp). It computes each phase's charge a second way, from the load capacitor's voltage, and compares it with the charge integrated from the electrode current. signoff starts it after each run of the deck as `python3 -m gimstimlib.checks.charge_crosscheck`.
 
 ### Input
 
-A run of the charge bench simulates one load and writes `charge_3k7.txt` or `charge_10k.txt` in `$SIGNOFF_DIR`. The file's name gives the load, and exactly one of the two must be there. With `--data` you name the file and give the load with `--load 3k7` or `--load 10k`. The first line must read `time electrode capacitor bottom_e1 bottom_e2`. Each further line holds five finite numbers in rising time: the electrode current, positive from e2 through the load to e1, the load capacitor's voltage from its e1 side to e2, and the two bottom enables at the channel's pins. The file must end with a line end.
+A run of the charge bench writes `charge_3k7.txt` in `$SIGNOFF_DIR`, and a run of the residual bench writes `charge_10k.txt` from its 10 kOhm analysis, which runs on through the shorting window. The file's name gives the load, and exactly one of the two must be there. With `--data` you name the file and give the load with `--load 3k7` or `--load 10k`. The first line must read `time electrode capacitor bottom_e1 bottom_e2`. Each further line holds five finite numbers in rising time: the electrode current, positive from e2 through the load to e1, the load capacitor's voltage from its e1 side to e2, and the two bottom enables at the channel's pins. The file must end with a line end.
 
 ### Method
 
-The script finds the phases from the enables, each crossing half of the highest enable voltage once up and once down, and it does not use the deck's own edges. The cathodic window runs from 1 us before the bot_e1 enable rises to the middle of the interphase, and the anodic window from there to the end of the run. For each window it integrates the electrode current with the trapezoidal rule, and it computes the charge that left the capacitor's e2 side, C times the change of the capacitor voltage plus the integral of that voltage over R_F. The loads are the plan's own, 240 nF alone and 100 nF with 10 MOhm.
+The script finds the phases from the enables, each crossing half of the highest enable voltage once up and once down, and it does not use the deck's own edges. The cathodic window runs from 1 us before the bot_e1 enable rises to the middle of the interphase, and the anodic window from there to 5 us after the bot_e2 enable falls, before any shorting window. The file must reach that time. For each window it integrates the electrode current with the trapezoidal rule, and it computes the charge that left the capacitor's e2 side, C times the change of the capacitor voltage plus the integral of that voltage over R_F. The loads are the plan's own, 240 nF alone and 100 nF with 10 MOhm.
 
 | Figure | Meaning |
 |---|---|
 | crosscheck_cathodic_pct, crosscheck_anodic_pct | 100 times the difference of the two charges over the integrated one, for each phase |
-| crosscheck_dev_pct | The larger of the two. The rows charge_crosscheck and charge_crosscheck_10k hold it at 0.005 % for each load |
+| crosscheck_dev_pct | The larger of the two. The rows charge_crosscheck (charge bench) and charge_crosscheck_10k (residual bench) hold it at 0.005 % for each load |
 
 At tt on the schematic the two charges agreed to 0.0007 % for the 3.7 kOhm load and to 0.0003 % for the 10 kOhm load. The 10 MOhm resistor carries 0.013 % of a phase's charge there, so a check that left its term out would fail the row.
 
