@@ -1,12 +1,12 @@
 # Charge bench against hand figures
 
-import math
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from charge_figures import check_capacitor, check_mismatch, check_plateau
 from gimstimlib.compare import runs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,27 +39,15 @@ def test_full_scale_charges(results):
 
 
 def test_mismatch_is_the_printed_charges(results):
-    cathodic, anodic = results["q_cathodic_nc"], results["q_anodic_nc"]
-    expected = 100 * abs(cathodic - anodic) / ((cathodic + anodic) / 2)
-
-    # signoff prints five significant digits, so each charge is rounded by up to half of the fifth
-    rounding = 10 ** (math.floor(math.log10(cathodic)) - 4) / 2
-    tolerance = 100 * 2 * rounding / ((cathodic + anodic) / 2)
-    print(f"{results['mismatch_pct']:g} % printed, {expected:g} % from the printed charges, within {tolerance:.4f} %")
-    assert results["mismatch_pct"] == pytest.approx(expected, abs=tolerance)
+    check_mismatch(results, "")
 
 
 def test_capacitor_ends_the_cathodic_phase_at_its_charge(results):
-    # The load starts discharged, so the cathodic phase leaves -Q/C on it
-    expected = -results["q_cathodic_nc"] * 1e-9 / 240e-9
-    print(f"{results['capacitor_cathodic_v']:g} V against {expected:g} V")
-    assert results["capacitor_cathodic_v"] == pytest.approx(expected, rel=0.01)
+    check_capacitor(results, "", 240e-9)
 
 
 def test_plateau_times_phase_is_the_charge(results):
-    # 160 us of the plateau current, within the charge of the edges
-    assert results["cathodic_ua"] * 160e-3 == pytest.approx(results["q_cathodic_nc"], rel=0.002)
-    assert results["anodic_ua"] * 160e-3 == pytest.approx(results["q_anodic_nc"], rel=0.002)
+    check_plateau(results, "")
 
 
 def test_cross_check_ran(results):

@@ -1,12 +1,12 @@
 # Residual bench against hand figures
 
-import math
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from charge_figures import check_capacitor, check_mismatch, check_plateau
 from gimstimlib.compare import runs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,26 +54,15 @@ def test_code_32_charges(results):
 
 
 def test_mismatch_is_the_printed_charges(results):
-    cathodic, anodic = results["q_cathodic_10k_nc"], results["q_anodic_10k_nc"]
-    expected = 100 * abs(cathodic - anodic) / ((cathodic + anodic) / 2)
-
-    # signoff prints five significant digits, so each charge is rounded by up to half of the fifth
-    rounding = 10 ** (math.floor(math.log10(cathodic)) - 4) / 2
-    tolerance = 100 * 2 * rounding / ((cathodic + anodic) / 2)
-    print(f"{results['mismatch_10k_pct']:g} % printed, {expected:g} % from the printed charges, within {tolerance:.4f} %")
-    assert results["mismatch_10k_pct"] == pytest.approx(expected, abs=tolerance)
+    check_mismatch(results, "_10k")
 
 
 def test_capacitor_ends_the_cathodic_phase_at_its_charge(results):
-    # The 10 MOhm across the capacitor takes 0.013 % of the charge in the phase
-    expected = -results["q_cathodic_10k_nc"] * 1e-9 / 100e-9
-    print(f"{results['capacitor_cathodic_10k_v']:g} V against {expected:g} V")
-    assert results["capacitor_cathodic_10k_v"] == pytest.approx(expected, rel=0.01)
+    check_capacitor(results, "_10k", 100e-9)
 
 
 def test_plateau_times_phase_is_the_charge(results):
-    assert results["cathodic_10k_ua"] * 160e-3 == pytest.approx(results["q_cathodic_10k_nc"], rel=0.002)
-    assert results["anodic_10k_ua"] * 160e-3 == pytest.approx(results["q_anodic_10k_nc"], rel=0.002)
+    check_plateau(results, "_10k")
 
 
 def test_cross_check_ran(results):

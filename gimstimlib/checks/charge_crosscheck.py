@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gimstimlib.checks.table import DataError, read_table, run_folder
+from gimstimlib.checks import table
+from gimstimlib.checks.table import DataError, run_folder
 
 COLUMNS = ["time", "electrode", "capacitor", "bottom_e1", "bottom_e2"]
 
@@ -40,13 +41,7 @@ class Phase:
 
 def read_waveform(path):
     """Columns of the charge bench's waveform file, each a list in time order."""
-    rows = read_table(path, COLUMNS)
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] <= before[0]:
-            raise DataError(f"{path}:{number}: time {after[0]:g} s does not rise")
-    if len(rows) < 3:
-        raise DataError(f"{path}: {len(rows)} time points")
-    return dict(zip(COLUMNS, (list(column) for column in zip(*rows))))
+    return table.read_waveform(path, COLUMNS)
 
 
 def crossings(time, signal, level):

@@ -7,7 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gimstimlib.checks.table import DataError, read_table, run_folder
+from gimstimlib.checks import table
+from gimstimlib.checks.table import DataError, run_folder
 
 COLUMNS = ["time", "electrode", "rail5", "rail18"]
 RAILS = {"vdd5": "rail5", "vdd18": "rail18"}
@@ -75,13 +76,7 @@ class Burst:
 
 def read_waveform(path):
     """Columns of a supply bench's waveform file, each a list in time order."""
-    rows = read_table(path, COLUMNS)
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
-        if after[0] <= before[0]:
-            raise DataError(f"{path}:{number}: time {after[0]:g} s does not rise")
-    if len(rows) < 3:
-        raise DataError(f"{path}: {len(rows)} time points")
-    return dict(zip(COLUMNS, (list(column) for column in zip(*rows))))
+    return table.read_waveform(path, COLUMNS)
 
 
 def rail_edges(time, rail, name):

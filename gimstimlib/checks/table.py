@@ -41,6 +41,17 @@ def read_table(path, columns):
     return rows
 
 
+def read_waveform(path, columns):
+    """Columns of a transient's data file, each a list, with time rising strictly in the first."""
+    rows = read_table(path, columns)
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), start=3):
+        if after[0] <= before[0]:
+            raise DataError(f"{path}:{number}: time {after[0]:g} s does not rise")
+    if len(rows) < 3:
+        raise DataError(f"{path}: {len(rows)} time points")
+    return dict(zip(columns, (list(column) for column in zip(*rows))))
+
+
 def run_folder():
     """The folder of the signoff run that started the post script."""
     folder = os.environ.get("SIGNOFF_DIR")
