@@ -38,7 +38,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/cells/ | Cell assembly: sink_dac, hbridge, stim_channel and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
-| gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. The DAC model check, the compliance figures, the charge cross-check and the supply figures run as post scripts of the DNL, compliance, charge, supply and ripple benches. The guard-ring and bias-shield rules run as a command bench |
+| gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. They run as post scripts: the DAC model check after the DNL bench, the compliance figures after the compliance bench, the charge cross-check after the charge and residual benches, and the supply figures after the supply and ripple benches. The guard-ring and bias-shield rules run as a command bench |
 | rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
 | benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter, each rail on a disturbance node that the bench ties to ground or drives) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
