@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple recovery clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple clean
 
 all: signoff
 
@@ -93,13 +93,6 @@ ripple: layout netlists
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
-
-# Recovery rows at the extreme corners of make mc, outside CI, where the
-# rows hold only tt
-recovery: layout netlists sequencer
-	@echo "== make recovery: recovery bench at $(MC_CORNERS)"
-	signoff sim signoff/stim_channel.toml recovery --corner $(subst $(space),$(comma),$(MC_CORNERS)) \
-	    $(if $(JOBS),-j $(JOBS)) --out build/recovery
 
 sizing: setup
 	$(PYTHON) -m gimstimlib.sizing

@@ -91,7 +91,7 @@ Both cases held for the plan. Neither part is built, so each rule stands in the 
      - major
      - From a discharged load, 1 % mismatch leaves 3.4 mV on 240 nF and 4.1 mV on 100 nF, both under the 5 mV limit, so a dead top switch or a one-clock shorting window passes. Over many pulses the error builds up.
      - The residual bench also starts shorting from a load preset to 100 mV and expects about a third to remain after 1 ms, as the load's RC of 0.89 ms (3.7 kOhm, 240 nF) predicts.
-     - The residual bench (benches/residual.sp) runs one pulse into each load, the 1 ms shorting window and 50 us with every switch open. In the ``signoff run`` at 1b1a8db the stretch rows read at most 0.210 mV (residual_3k7, sf_cold_high) and 0.106 mV (residual_10k, fs_cold_split). The preset scenario moved to the recovery bench (benches/recovery.sp), as finding 14 asks. The 3.7 kOhm load is connected at 110 us with its capacitor at 100 mV, a pulse at amplitude 0 leads to the 1 ms shorting window, and the own row preset_left holds the voltage left 50 us after it between 30 mV and 37 mV at tt, while ``make recovery`` runs the four extreme corners of ``make mc`` outside CI. A dead top switch would leave 100 mV and a one-clock window about 100 mV. The ``signoff run`` at 1b1a8db, whose rows still named all five corners, reads 33.18 mV (ff_cold_high) to 33.69 mV (ss_hot_low), and tests/test_recovery.py compares the tt figure, 33.420 mV, with 33.423 mV from the load's RC with both top switches (0.9125 ms).
+     - The residual bench (benches/residual.sp) runs one pulse into each load, the 1 ms shorting window and 50 us with every switch open. In the CI run at 458244b the stretch rows read at most 0.210 mV (residual_3k7, sf_cold_high) and 0.106 mV (residual_10k, fs_cold_split). The preset scenario moved to the recovery bench (benches/recovery.sp), as finding 14 asks. The 3.7 kOhm load is connected at 110 us with its capacitor at 100 mV, a pulse at amplitude 0 leads to the 1 ms shorting window, and the own row preset_left holds the voltage left 50 us after it between 30 mV and 37 mV at tt and the four extreme corners of ``make mc``. A dead top switch would leave 100 mV and a one-clock window about 100 mV. The ``signoff run`` at 1b1a8db reads 33.18 mV (ff_cold_high) to 33.69 mV (ss_hot_low), and tests/test_recovery.py compares the tt figure on the schematic, 33.420 mV, with 33.423 mV from the load's RC with both top switches (0.9125 ms).
 
 Review of the bridge, sequencer and rule-check sections
 --------------------------------------------------------
@@ -155,13 +155,13 @@ Review of the channel assembly and the channel benches
      - major
      - At about 8.5 s of CPU per simulated ms, a charge deck through each load's full sequence, a residual bench with its preset and reset cases and a quiescent deck through its shorting window add up to 49 min on 2 cores before any build.
      - The charge deck stops 5 us after each load's anodic phase, the quiescent deck after the first pulse's anodic phase, and the preset and reset cases move to a recovery bench at five corners.
-     - The quiescent and charge decks stop at 546 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. The charge bench runs only the 3.7 kOhm load, so the 40 mismatch samples cost one pulse each. The residual bench's 10 kOhm analysis measures that load's charges for the own rows mismatch_10k and charge_crosscheck_10k, so CI simulates the 10 kOhm pulse once at each corner. The residual bench simulates 1.595 ms for each load and took 60 s to 79 s of CPU per corner in the ``signoff run`` at 1b1a8db, about twice the plan's 30 s, because the extracted channel costs about 20 s of CPU per simulated ms against the sink DAC's 8.5 s. The recovery bench took 36 s to 101 s per scenario, 1,145 s over its 15 runs, so its rows hold only tt in CI and ``make recovery`` runs the four extreme corners outside it.
+     - The quiescent and charge decks stop at 546 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. The charge bench runs only the 3.7 kOhm load, so the 40 mismatch samples cost one pulse each. The residual bench's 10 kOhm analysis measures that load's charges for the own rows mismatch_10k and charge_crosscheck_10k, so CI simulates the 10 kOhm pulse once at each corner. The residual bench simulates 1.595 ms for each load and took 34 s to 43 s of CPU per corner in the CI run at 458244b on 2 cores, above the plan's 30 s. The recovery bench took 23 s, 46 s and 51 s for its three scenarios at tt there. The CI run at 458244b took 2,440 s on 2 cores, its recovery rows then holding tt only.
    * - 15
      - One shorting window after a reset leaves 11 to 36 times the residual limit
      - minor
      - A reset at the end of a full cathodic phase leaves 0.336 V on 240 nF, and 1 ms of shorting leaves 114 mV. Code 38 into 10 kOhm leaves 180 mV.
      - After a reset and at power-up the sequencer shorts for 5000 clock periods, which takes 0.486 V below 5 mV.
-     - rtl/sequencer.v runs a reset window of RESET_SHORTING (5000) periods after the synchronised release of rst_n, and so at power-up, and refuses at elaboration a duration of 0 or above 65,536 periods. tests/rtl/reset_tb.v measures the window after a reset in every state and during the window itself: 5000 periods each time, with every start pulse inside it ignored, and 7 periods with the parameter at 7. tests/test_rtl.py elaborates each duration at 0 and 65,537 (refused) and at 1 and 65,536 (accepted) with Icarus and Verilator. The recovery bench resets the extracted channel at the end of a full cathodic phase. In the ``signoff run`` at 1b1a8db the reset leaves 336.4 mV to 336.5 mV (code 63, 3.7 kOhm) and 486.5 mV to 486.8 mV (code 38, 10 kOhm), and reset_left_mv reads 1.35 mV to 3.48 mV after the window (ss_hot_low, 10 kOhm, the largest) at tt and the four extreme corners. The own row reset_left holds it at 5 mV at tt in CI, and ``make recovery`` runs the other four corners. tests/test_recovery.py compares the tt figures, 1.4025 mV and 3.4298 mV, with 1.4035 mV and 3.4481 mV from the loads' RC.
+     - rtl/sequencer.v runs a reset window of RESET_SHORTING (5000) periods after the synchronised release of rst_n, and so at power-up, and refuses at elaboration a duration of 0 or above 65,536 periods. tests/rtl/reset_tb.v measures the window after a reset in every state and during the window itself: 5000 periods each time, with every start pulse inside it ignored, and 7 periods with the parameter at 7. tests/test_rtl.py elaborates each duration at 0 and 65,537 (refused) and at 1 and 65,536 (accepted) with Icarus and Verilator. The recovery bench resets the extracted channel at the end of a full cathodic phase. In the ``signoff run`` at 1b1a8db the reset leaves 336.4 mV to 336.5 mV (code 63, 3.7 kOhm) and 486.5 mV to 486.8 mV (code 38, 10 kOhm), and the own row reset_left reads 1.35 mV to 3.48 mV after the window (ss_hot_low, 10 kOhm, the largest) at tt and the four extreme corners, against 5 mV. tests/test_recovery.py compares the tt figures on the schematic, 1.4024 mV and 3.4298 mV, with 1.4035 mV and 3.4480 mV from the loads' RC.
    * - 16
      - The cascodes' impact-ionisation current lifts the full-scale current when the sink node tops out near 4 V
      - major
