@@ -155,7 +155,7 @@ Review of the channel assembly and the channel benches
      - major
      - At about 8.5 s of CPU per simulated ms, a charge deck through each load's full sequence, a residual bench with its preset and reset cases and a quiescent deck through its shorting window add up to 49 min on 2 cores before any build.
      - The charge deck stops 5 us after each load's anodic phase, the quiescent deck after the first pulse's anodic phase, and the preset and reset cases move to a recovery bench at five corners.
-     - The quiescent and charge decks stop at 546 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. The charge bench runs only the 3.7 kOhm load, so the 40 mismatch samples cost one pulse each. The residual bench's 10 kOhm analysis measures that load's charges for the own rows mismatch_10k and charge_crosscheck_10k, so CI simulates the 10 kOhm pulse once at each corner. The residual bench simulates 1.595 ms for each load and took 34 s to 43 s of CPU per corner in the CI run at 458244b on 2 cores, above the plan's 30 s. The recovery bench took 23 s, 46 s and 51 s for its three scenarios at tt there. The CI run at 458244b took 2,440 s on 2 cores, its recovery rows then holding tt only.
+     - The quiescent and charge decks stop at 546 us, 5.5 us after the anodic enables fall, and every channel bench prints its CPU time as cpu_s. The compliance bench is one DC sweep of 85 to 105 points. The charge bench runs only the 3.7 kOhm load, so the 40 mismatch samples cost one pulse each. The residual bench's 10 kOhm analysis measures that load's charges for the own rows mismatch_10k and charge_crosscheck_10k, so CI simulates the 10 kOhm pulse once at each corner. The residual bench simulates 1.595 ms for each load and took 34 s to 43 s of CPU per corner in the CI run at 458244b on 2 cores, above the plan's 30 s. The recovery bench took 23 s, 46 s and 51 s for its three scenarios at tt there. The CI run at 458244b took 2,440 s on 2 cores with the recovery rows at tt only, and the one at 032d931 took 2,489 s with them at five corners, where the recovery bench took 118 s to 151 s of CPU per corner.
    * - 15
      - One shorting window after a reset leaves 11 to 36 times the residual limit
      - minor
