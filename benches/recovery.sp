@@ -18,7 +18,7 @@ vquiet18 disturb18 0 0
 * The cathodic phase ends near 280.5 us, so rst_n falls 0.2 us before it
 .param reset_at = {scenario < 0.5 ? 1 : 280.3u}
 
-* Loads as in the charge bench, the one not in use behind 1 TOhm
+* Loads as in the residual bench, the one not in use behind 1 TOhm
 rselect_3k7 load in_3k7 {use_10k > 0.5 ? 1e12 : 1e-3}
 rselect_10k load in_10k {use_10k > 0.5 ? 1e-3 : 1e12}
 xload_10k in_10k e2 load_10k

@@ -9,8 +9,9 @@ vquiet18 disturb18 0 0
 * Load of each analysis. The first is full scale into 3.7 kOhm and 240 nF,
 * the second, after alterparam, code 32 into 10 kOhm, 100 nF and 10 MOhm,
 * whose charges this bench measures in place of the charge bench.
-* Both loads hang from node load, the one not in use behind 1 TOhm, as in
-* the charge bench.
+* Both loads hang from node load, the one not in use behind 1 TOhm. A
+* netlist .if would choose one, but in ngspice 45 it stopped the kit's model
+* parameters from resolving.
 .param use_10k = 0
 .param amplitude = {63 - 31 * use_10k}
 rselect_3k7 load in_3k7 {use_10k > 0.5 ? 1e12 : 1e-3}

@@ -48,6 +48,18 @@ def bench():
     return found["tt"], OUT / "spec" / "supply" / "tt"
 
 
+@pytest.fixture(scope="module")
+def lsb(bench):
+    figures, _ = bench
+    return figures["full_scale_ua"] * 1e-6 / 63
+
+
+@pytest.fixture(scope="module")
+def sink(bench):
+    _, folder = bench
+    return sink_capacitance(folder)
+
+
 def model_parameters(names):
     """Junction and overlap parameters of the 5 V nfet at tt, one value each over all bins."""
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_g5v0d10v5__tt.pm3.spice"
@@ -124,23 +136,21 @@ def compare(name, simulated, estimate, low, high):
     return low <= ratio <= high
 
 
-def test_vdd18_step_is_the_code_switches_gate_charge(bench):
+def test_vdd18_step_is_the_code_switches_gate_charge(bench, lsb):
     # The gate charge flows through the cascodes into the sink node; the band
     # fails a bench that reads half or twice the estimate
     figures, folder = bench
-    lsb = figures["full_scale_ua"] * 1e-6 / 63
     estimate = switch_gate_capacitance(folder) * STEP / FAST_EDGE / lsb
     for direction in ("up", "down"):
         assert compare(f"vdd18 {direction}", figures[f"step_vdd18_{direction}_lsb"], estimate, 0.7, 1.4)
 
 
-def test_fast_vdd5_step_is_the_sink_node_capacitance(bench):
+def test_fast_vdd5_step_is_the_sink_node_capacitance(bench, lsb, sink):
     # The estimate is the sink node's own C dV/dt, to which the bias path adds
     # about 1 uA (see the slow edge below), so the bench must read more, but
     # less than twice as much
-    figures, folder = bench
-    lsb = figures["full_scale_ua"] * 1e-6 / 63
-    estimate = sink_capacitance(folder) * STEP / FAST_EDGE / lsb
+    figures, _ = bench
+    estimate = sink * STEP / FAST_EDGE / lsb
     for direction in ("up", "down"):
         assert compare(f"fast vdd5 {direction}", figures[f"fast_vdd5_{direction}_lsb"], estimate, 1.0, 1.9)
 
@@ -148,10 +158,9 @@ def test_fast_vdd5_step_is_the_sink_node_capacitance(bench):
 @pytest.mark.xfail(reason="at 100 ns edges most of the deviation comes through the bias, not the sink node: "
                           "vcasc rises 2 mV and the mirror gate 0.2 mV at tt, and the sink node's C dV/dt "
                           "is a fifth of the simulated figure", strict=True)
-def test_slow_vdd5_step_is_the_sink_node_capacitance(bench):
-    figures, folder = bench
-    lsb = figures["full_scale_ua"] * 1e-6 / 63
-    estimate = sink_capacitance(folder) * STEP / SLOW_EDGE / lsb
+def test_slow_vdd5_step_is_the_sink_node_capacitance(bench, lsb, sink):
+    figures, _ = bench
+    estimate = sink * STEP / SLOW_EDGE / lsb
     for direction in ("up", "down"):
         assert compare(f"vdd5 {direction}", figures[f"step_vdd5_{direction}_lsb"], estimate, 0.7, 1.4)
 
