@@ -86,18 +86,26 @@ def bias_route(sizes=SIZES):
     return render("bias_route.spice.j2", sizes=sizes)
 
 
-def shifter_nets(enable, out, inverting, prefix=""):
-    """Nets of one shifter; an inverting one drives its output inverter from the latch node that follows the input."""
+def shifter_nets(enable, out, inverting, prefix="", supply="vdd5"):
+    """Nets of one shifter; an inverting one drives its output inverter from the latch node that follows the input.
+
+    supply is the rail of the output inverter's p-channel source.
+    """
     nets = {"in": enable, "inb": f"{prefix}inb", "latch": f"{prefix}latch",
-            "latchb": f"{prefix}latchb", "out": out}
+            "latchb": f"{prefix}latchb", "out": out, "supply": supply}
     nets["drive"] = nets["latch"] if inverting else nets["latchb"]
     return nets
 
 
 def bridge_shifters():
-    """The four shifters of the bridge. A top switch is a pfet, so its gate is the inverse of its enable."""
-    return [Shifter(enable, f"{enable}_", shifter_nets(enable, f"gate_{enable}", enable.startswith("top"),
-                                                        f"{enable}_"))
+    """The four shifters of the bridge.
+
+    A top switch is a pfet, so its gate is the inverse of its enable. A bottom
+    switch's output inverter runs from the gate rail vgate.
+    """
+    return [Shifter(enable, f"{enable}_",
+                    shifter_nets(enable, f"gate_{enable}", enable.startswith("top"), f"{enable}_",
+                                 "vdd5" if enable.startswith("top") else "vgate"))
             for enable in ("top_e1", "top_e2", "bot_e1", "bot_e2")]
 
 

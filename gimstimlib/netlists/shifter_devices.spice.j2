@@ -10,6 +10,6 @@ x{{ prefix }}pd {{ nets.latch }} {{ nets.inb }} vss vss {{ device(s.pull_down) }
 x{{ prefix }}pub {{ nets.latchb }} {{ nets.latch }} vdd5 vdd5 {{ device(s.pull_up) }}
 x{{ prefix }}pu {{ nets.latch }} {{ nets.latchb }} vdd5 vdd5 {{ device(s.pull_up) }}
 
-* Output inverter on vdd5
+* Output inverter on {{ nets.supply }}
 x{{ prefix }}outn {{ nets.out }} {{ nets.drive }} vss vss {{ device(s.output_n) }}
-x{{ prefix }}outp {{ nets.out }} {{ nets.drive }} vdd5 vdd5 {{ device(s.output_p) }}
+x{{ prefix }}outp {{ nets.out }} {{ nets.drive }} {{ nets.supply }} vdd5 {{ device(s.output_p) }}

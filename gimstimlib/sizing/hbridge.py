@@ -18,17 +18,33 @@ class ShifterSizes:
 
 
 @dataclass(frozen=True)
+class GateRailSizes:
+    """The bottom switches' gate rail vgate below vdd5.
+
+    A diode-connected p-channel device from vdd5 carries the current of a chain
+    of long n-channel devices gated by vdd18, and a MOS capacitor holds vgate
+    to vss while a bottom switch's gate charges from it.
+    """
+
+    diode: Transistor
+    bias: Transistor
+    bias_count: int
+    capacitor: Transistor
+
+
+@dataclass(frozen=True)
 class BridgeSizes:
     """Every device size of the H-bridge; layout and schematic both read this."""
 
     top: Transistor
     bottom: Transistor
     shifter: ShifterSizes
+    rail: GateRailSizes
 
 
 BRIDGE_SIZES = BridgeSizes(
     top=Transistor("pfet_g5v0d10v5", 10.0, 0.5, 10),
-    bottom=Transistor("nfet_g5v0d10v5", 5.0, 0.5, 8),
+    bottom=Transistor("nfet_g5v0d10v5", 5.0, 0.5, 12),
     shifter=ShifterSizes(
         # The input inverter has 0.5 um gates, as the bench drivers do. With 0.15 um
         # gates the nfet_01v8 at ff and tt, -40 C failed Newton, and every op point of
@@ -40,5 +56,11 @@ BRIDGE_SIZES = BridgeSizes(
         pull_up=Transistor("pfet_g5v0d10v5", 0.42, 2.0),
         output_n=Transistor("nfet_g5v0d10v5", 5.0, 0.5),
         output_p=Transistor("pfet_g5v0d10v5", 5.0, 0.5, 2),
+    ),
+    rail=GateRailSizes(
+        diode=Transistor("pfet_g5v0d10v5", 1.0, 4.0),
+        bias=Transistor("nfet_g5v0d10v5", 0.42, 20.0),
+        bias_count=3,
+        capacitor=Transistor("nfet_g5v0d10v5", 30.0, 8.0, 8),
     ),
 )
