@@ -4,6 +4,7 @@ from gimstimlib.magic import Rect, Tcl, hspan, rules, snap, vspan
 from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.route import Channel
 from gimstimlib.netlists import bridge_shifters
+from gimstimlib.primitives.gate_rail import gate_rail
 from gimstimlib.primitives.level_shifter import SPINES
 from gimstimlib.primitives.switch_quad import RISER_WIDTH
 
@@ -14,6 +15,15 @@ SPACE = rules.SPACE["m3"]
 
 # Pins that leave the top edge on risers as wide as the quad's
 TOP_PINS = ("e1", "e2", "sink", "vdd5", "vss")
+
+# The gate rail sits right of the row and reaches RAIL_REACH past the band, into
+# the room that the channel leaves between its track band and the sink DAC
+RAIL_GAP = 1.5
+RAIL_REACH = 21.0
+
+
+def rail_devices(sizes):
+    return [sizes.diode, sizes.bias, sizes.capacitor]
 
 
 def is_inverting(shifter):
@@ -56,7 +66,7 @@ def riser_columns(shifter_pins, width=WIRE, space=SPACE):
     return {"vdd5": vdd5, "vss": vss}
 
 
-def hbridge(quad, plain, inverting, name="hbridge"):
+def hbridge(quad, plain, inverting, rail, shapes, name="hbridge"):
     """The switch quad upside down over a row of four level shifters.
 
     From the bottom: the enable and vdd18 pins with a vdd18 track, the row of
@@ -65,6 +75,9 @@ def hbridge(quad, plain, inverting, name="hbridge"):
     facing down, and a band where two metal 2 tracks join the shifters' straps,
     brought up on metal 3 risers at the row's left end, to the quad's vdd5 and
     vss risers. The 1.8 V pins leave the bottom edge, the 5 V pins the top edge.
+    plain is the shifter on the gate rail, whose vgate strap joins its
+    neighbour's; the rail's devices stand right of the row and the quad, and
+    the "body" point is the outline without them.
     """
     if (plain.outline.width, plain.outline.height) != (inverting.outline.width, inverting.outline.height):
         raise ValueError("the plain and the inverting shifter differ in size")
@@ -124,7 +137,6 @@ def hbridge(quad, plain, inverting, name="hbridge"):
         tcl.paint("m3", vspan(low, supply.y2, supply.cx, supply.width))
         if index == 0:
             pins["vdd18"] = ("metal3", Rect(supply.x1, 0.0, supply.x2, PIN))
-    bottom.draw()
 
     # Join the row's straps to the quad's supplies above the quad
     band = Channel(tcl, quad_top, [("vdd5", WIRE), ("vss", WIRE)])
@@ -147,5 +159,18 @@ def hbridge(quad, plain, inverting, name="hbridge"):
         points[f"{net}_riser"] = ("metal3", vspan(min(inner.y1, riser.y1), top, riser.cx, RISER_WIDTH))
         pins[net] = ("metal3", Rect(riser.cx - RISER_WIDTH / 2, top - PIN, riser.cx + RISER_WIDTH / 2, top))
 
-    outline = Rect(0.0, 0.0, max(row_right, quad_x + quad.outline.width), top)
+    # Draw the gate rail right of the row and run the row's straps to it
+    last, last_pins = row[-1]
+    if is_inverting(last) or "vgate" not in last_pins:
+        raise ValueError("the rightmost shifter must be on the gate rail")
+    straps = {net: (last_pins[net][1].cy, last_pins[net][1].height) for net in ("vss", "vgate", "vdd5")}
+    body = Rect(0.0, 0.0, max(row_right, quad_x + quad.outline.width), top)
+    block = gate_rail(tcl, rail, shapes, body.x2 + RAIL_GAP, straps, bottom, top + RAIL_REACH)
+    for net, x in block.reach.items():
+        y, width = straps[net]
+        tcl.paint("m2", hspan(row_right, x, y, width))
+    bottom.draw()
+    points["body"] = ("outline", body)
+
+    outline = body.union(block.outline)
     return Cell(tcl, outline, pins, points)

@@ -5,7 +5,7 @@ from gimstimlib.magic.cell import Cell
 from gimstimlib.magic.devices import gencell, probe
 from gimstimlib.magic.route import Channel
 from gimstimlib.netlists import CHANNEL_PORTS
-from gimstimlib.cells.hbridge import hbridge
+from gimstimlib.cells.hbridge import hbridge, rail_devices
 from gimstimlib.cells.sink_dac import devices as sink_dac_devices
 from gimstimlib.cells.stim_channel import path_ohms, stim_channel
 from gimstimlib.cells.sink_dac import HOOKUP_RISE, LEG_GAP, ROUTE_CORRIDOR, TRACK, sink_dac
@@ -173,16 +173,16 @@ def build_switch_quad(workdir, sizes=BRIDGE_SIZES):
 
 
 def build_hbridge(workdir, sizes=BRIDGE_SIZES):
-    """The switch quad with a plain and an inverting level shifter cell, two instances of each."""
-    shapes = probe(switch_quad_devices(sizes) + shifter_devices(sizes.shifter), workdir)
+    """The switch quad, two inverting level shifters for the top switches, two on the gate rail for the bottom ones, and the rail."""
+    shapes = probe(switch_quad_devices(sizes) + shifter_devices(sizes.shifter) + rail_devices(sizes.rail), workdir)
     shifters = []
-    for name, inverting in (("level_shifter", False), ("level_shifter_inverting", True)):
-        shifter = level_shifter(sizes.shifter, shapes, name=name, inverting=inverting)
-        label_ports(shifter, PORTS["level_shifter"])
+    for name, inverting, rail in (("level_shifter_rail", False, True), ("level_shifter_inverting", True, False)):
+        shifter = level_shifter(sizes.shifter, shapes, name=name, inverting=inverting, rail=rail)
+        label_ports(shifter, PORTS["level_shifter"] + (["vgate"] if rail else []))
         shifters.append(shifter)
     quad = switch_quad(sizes, shapes)
     label_ports(quad, PORTS["switch_quad"])
-    cell = hbridge(quad, *shifters)
+    cell = hbridge(quad, *shifters, sizes.rail, shapes)
     label_ports(cell, PORTS["hbridge"])
     return [*shifters, quad, cell]
 

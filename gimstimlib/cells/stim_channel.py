@@ -93,13 +93,18 @@ def stim_channel(dac, bridge, name="stim_channel"):
     band = Channel(tcl, top_dac + BAND_GAP - TRACK_SPACE / 2, [(net, widths[net]) for net in TRACKS],
                    space=TRACK_SPACE, layer="m3", overhang=0.0)
 
-    # Place the bridge upside down, its sink riser straight over the sink DAC's
+    # Place the bridge upside down, its sink riser straight over the sink DAC's and its
+    # body just above the band. Its gate rail reaches down past the band's right end.
     _, dac_sink = dac_pins["sink"]
     _, bridge_sink = bridge.pins["sink"]
+    _, body = bridge.points["body"]
     bridge_x = snap(dac_sink.cx - (bridge_sink.cx - bridge.outline.x1))
-    bridge_y = snap(band.top + BRIDGE_GAP)
+    bridge_y = snap(band.top + BRIDGE_GAP - (bridge.outline.y2 - body.y2))
     bridge_pins = bridge.place(tcl, bridge_x, bridge_y, "xbridge", upsidedown=True)
     bridge_top = bridge_y + bridge.outline.height
+    _, placed_body = bridge_pins["body"]
+    if bridge_y < top_dac + BAND_GAP:
+        raise ValueError(f"the bridge's gate rail comes within {bridge_y - top_dac:.2f} um of the sink DAC")
     top = snap(bridge_top + TOP_STRIP)
 
     # Drop the bridge's electrode and supply risers to their tracks on metal 4. The
@@ -150,6 +155,8 @@ def stim_channel(dac, bridge, name="stim_channel"):
         pieces.append(Piece(net, "metal 3 track", wire_ohms("m3", riser.cx - left, band.width[net])))
     pieces.append(Piece("vss", "metal 3 track", wire_ohms("m3", column.cx - left, band.width["vss"])))
     band.draw()
+    if max(high for _, high in band.spans.values()) + band.overhang > placed_body.x2:
+        raise ValueError("the track band runs under the bridge's gate rail")
 
     # Climb from the sink DAC's logic pins to the top edge on metal 2
     for net in LOGIC[:-1]:

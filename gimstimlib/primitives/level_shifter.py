@@ -49,9 +49,9 @@ class Slot:
     gate: str
 
 
-def rows(sizes, inverting=False):
+def rows(sizes, inverting=False, rail=False):
     """The thin input inverter, the 5 V n-channel row and the 5 V p-channel row, left to right."""
-    nets = shifter_nets("in", "out", inverting)
+    nets = shifter_nets("in", "out", inverting, supply="vgate" if rail else "vdd5")
     thin = [Slot("xinn", sizes.input_n, "vss", nets["inb"], nets["in"]),
             Slot("xinp", sizes.input_p, "vdd18", nets["inb"], nets["in"])]
     lower = [Slot("xpdb", sizes.pull_down, "vss", nets["latchb"], nets["in"]),
@@ -59,7 +59,7 @@ def rows(sizes, inverting=False):
              Slot("xoutn", sizes.output_n, "vss", nets["out"], nets["drive"])]
     upper = [Slot("xpub", sizes.pull_up, "vdd5", nets["latchb"], nets["latch"]),
              Slot("xpu", sizes.pull_up, "vdd5", nets["latch"], nets["latchb"]),
-             Slot("xoutp", sizes.output_p, "vdd5", nets["out"], nets["drive"])]
+             Slot("xoutp", sizes.output_p, nets["supply"], nets["out"], nets["drive"])]
     return thin, lower, upper
 
 
@@ -113,7 +113,7 @@ def gaps(placed):
             for (_, left), (_, right) in zip(placed, placed[1:])]
 
 
-def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
+def level_shifter(sizes, shapes, name="level_shifter", inverting=False, rail=False):
     """A 1.8 V to 5 V shifter with its output inverter, as three rows over four channels.
 
     From the bottom: a channel for the thin inverter, the thin inverter, a channel
@@ -121,9 +121,12 @@ def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
     the 5 V p-channel row in its well, and a channel for the p-channel gates. Each
     net that crosses rows runs on one metal 3 spine. in and vdd18 leave the bottom
     edge, out leaves the top edge, and the vss and vdd5 straps run edge to edge on
-    metal 2 so that neighbours placed side by side join them.
+    metal 2 so that neighbours placed side by side join them. With rail, the
+    output pfet's source drops to a vgate track that runs edge to edge too; the
+    track's slot is kept empty in the other variants so that every variant has
+    the same size.
     """
-    thin, lower, upper = rows(sizes, inverting)
+    thin, lower, upper = rows(sizes, inverting, rail)
     upper_x, lower_x, width = columns(shapes, upper, lower)
     tcl = Tcl(name)
 
@@ -174,7 +177,7 @@ def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
     # them because it sits under the output pfet's column, not a pull-up's.
     upper_channel = Channel(tcl, lower_top + PAD_CLEARANCE,
                             [("in", TRACK), ("inb", TRACK), ("latchb", TRACK), ("latch", TRACK),
-                             ("out", TRACK), ("vdd5", STRAP)])
+                             ("out", TRACK), ("vgate", TRACK), ("vdd5", STRAP)])
     lift_gates(upper_channel, placed_lower)
     tap_y = upper_channel.top + CHANNEL_GAP
     upper_y = tap_y + TAP_STRIP + TAP_GAP
@@ -218,6 +221,9 @@ def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
     for net, channel in (("vdd5", upper_channel), ("vss", middle)):
         straps[net] = hspan(0.0, width, channel.y[net], STRAP)
         tcl.paint("m2", straps[net])
+    if rail:
+        straps["vgate"] = hspan(0.0, width, upper_channel.y["vgate"], TRACK)
+        tcl.paint("m2", straps["vgate"])
 
     # Pins
     def edge_pin(net, y1, y2):
@@ -231,4 +237,6 @@ def level_shifter(sizes, shapes, name="level_shifter", inverting=False):
         "vdd18": edge_pin("vdd18", 0.0, PIN),
         "vss": ("metal2", straps["vss"]),
     }
+    if rail:
+        pins["vgate"] = ("metal2", straps["vgate"])
     return Cell(tcl, Rect(0.0, 0.0, width, height), pins)

@@ -30,6 +30,7 @@ class GateRailSizes:
     bias: Transistor
     bias_count: int
     capacitor: Transistor
+    capacitor_count: int
 
 
 @dataclass(frozen=True)
@@ -61,6 +62,7 @@ BRIDGE_SIZES = BridgeSizes(
         diode=Transistor("pfet_g5v0d10v5", 1.0, 4.0),
         bias=Transistor("nfet_g5v0d10v5", 0.42, 20.0),
         bias_count=3,
-        capacitor=Transistor("nfet_g5v0d10v5", 30.0, 8.0, 8),
+        capacitor=Transistor("nfet_g5v0d10v5", 55.0, 8.0, 2),
+        capacitor_count=2,
     ),
 )
