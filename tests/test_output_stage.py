@@ -258,13 +258,22 @@ def test_deck_drives_enables_from_vdd18():
         benches.stage_deck([HOT, SPLIT])
 
 
+def test_drop_bench_gates_the_bottom_switch_from_the_rail():
+    deck = benches.stage_deck([HOT], transient=False).splitlines()
+    assert "xquad qe1 qe2 qsink vdd5 0 vgate 0 vdd5 0 switch_quad" in deck
+    assert all(line in deck for line in benches.rail_devices())
+    rendered = netlists.hbridge().splitlines()
+    assert all(line in rendered for line in benches.rail_devices(vss="vss"))
+
+
 def conductance_deck(item):
     """Each switch alone at the drop bench's bias, drain stepped 2 mV either side of its source."""
     top, bottom = netlists.device(BRIDGE_SIZES.top), netlists.device(BRIDGE_SIZES.bottom)
     return "\n".join([
         "* Switch conductance near zero Vds", spice.header(item.process, item.temp).rstrip(),
-        f"vvdd5 vdd5 0 {item.vdd5:g}", f"vsource source 0 {SINK_VOLTAGE:g}",
-        f"vbottom bd 0 {SINK_VOLTAGE:g}", f"xbottom bd vdd5 source 0 {bottom}",
+        f"vvdd5 vdd5 0 {item.vdd5:g}", f"vvdd18 vdd18 0 {item.vdd18:g}", *benches.rail_devices(),
+        f"vsource source 0 {SINK_VOLTAGE:g}",
+        f"vbottom bd 0 {SINK_VOLTAGE:g}", f"xbottom bd vgate source 0 {bottom}",
         f"vtop td 0 {item.vdd5:g}", f"xtop td 0 vdd5 vdd5 {top}",
         ".control",
         f"dc vbottom {SINK_VOLTAGE - 0.002:g} {SINK_VOLTAGE + 0.002:g} 0.004",

@@ -2,20 +2,23 @@
 
 import sys
 
-from gimstimlib.sizing import output_stage, study
+from gimstimlib.sizing import gate_rail, output_stage, study
 
 parser = study.options("python -m gimstimlib.sizing",
-                       "Size the sink DAC and the output stage and check the committed sizes")
-parser.add_argument("--part", choices=("all", "dac", "output"), default="all",
-                    help="the sink DAC, the output stage or both (default)")
+                       "Size the sink DAC, the output stage and the gate rail and check the committed sizes")
+parser.add_argument("--part", choices=("all", "dac", "output", "rail"), default="all",
+                    help="the sink DAC, the output stage, the gate rail or all three (default)")
 args = parser.parse_args()
 
-# Run the sink DAC study, then the output stage
+# Run the sink DAC study, the output stage, then the gate rail
 statuses = []
-if args.part != "output":
+if args.part in ("all", "dac"):
     print("== Part 1, sink DAC", flush=True)
     statuses.append(study.study(args))
-if args.part != "dac":
+if args.part in ("all", "output"):
     print("\n== Part 2, output stage", flush=True)
     statuses.append(output_stage.study(args))
+if args.part in ("all", "rail"):
+    print("\n== Part 3, gate rail", flush=True)
+    statuses.append(gate_rail.study(args))
 sys.exit(1 if any(statuses) else 0)

@@ -112,6 +112,23 @@ def rendered(workdir, sizes):
     (workdir / "level_shifter.spice").write_text(netlists.level_shifter(sizes))
 
 
+def rail_devices(sizes=BRIDGE_SIZES, vgate="vgate", vss="0", prefix="xrail_", diode_drain=None):
+    """The gate rail's devices on the nets of the hbridge template.
+
+    diode_drain, when given, is the diode's drain net, so that a meter can sit
+    between it and vgate. A second rail in one deck takes its own prefix.
+    """
+    rail = sizes.rail
+    if rail.bias_count < 1:
+        raise ValueError("the gate rail needs at least one bias device")
+    chain = [vgate] + [f"{prefix[1:]}chain{index}" for index in range(1, rail.bias_count)] + [vss]
+    lines = [f"{prefix}diode {diode_drain or vgate} {vgate} vdd5 vdd5 {netlists.device(rail.diode)}"]
+    lines += [f"{prefix}bias{index} {chain[index]} vdd18 {chain[index + 1]} {vss} {netlists.device(rail.bias)}"
+              for index in range(rail.bias_count)]
+    lines.append(f"{prefix}capacitor {vss} {vgate} {vss} {vss} {netlists.device(rail.capacitor)}")
+    return lines
+
+
 def enable_pulse(name, delay):
     """A 0 to 1 V control pulse scaled to the vdd18 rail, so that every enable follows the corner's rail."""
     width = PHASE - EDGE
@@ -131,8 +148,9 @@ def stage_deck(corners, sizes=BRIDGE_SIZES, transient=True):
              f"vvdd5 vdd5 0 {first.vdd5:g}", f"vvdd18 vdd18 0 {first.vdd18:g}"]
 
     # Close the cathodic path of a quad, force the load current, hold the sink
-    lines += ["* Switch drop: top_e2 and bot_e1 closed, gates at the rails",
-              "xquad qe1 qe2 qsink vdd5 0 vdd5 0 vdd5 0 switch_quad",
+    lines += ["* Switch drop: top_e2 and bot_e1 closed, top gate at vss, bottom gate on the gate rail",
+              *rail_devices(sizes),
+              "xquad qe1 qe2 qsink vdd5 0 vgate 0 vdd5 0 switch_quad",
               f"iquad qe2 qe1 {SWITCH_CURRENT:g}",
               f"vquad qsink 0 {SINK_VOLTAGE:g}"]
 

@@ -170,7 +170,7 @@ def options(prog, description):
     parser.add_argument("--workdir", default=str(WORKDIR))
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=1)
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=1)
     return parser
 
 

@@ -20,3 +20,10 @@ SHIFTER_STEP_RATIO_MIN = 2.0
 DELAY_MAX = 100e-9
 OFF_DELAY_MAX = 100e-9
 ON_DIFFERENCE_MAX = 20e-9
+
+# Gate rail
+SINK_TOP_MAX = 3.3
+# The extracted hbridge added about 6.5 mV to the 40 um switch's drop at ss_hot_high and ss_hot_low
+BOTTOM_WIRING = 0.008
+RAIL_SAG_MAX = 0.050
+RAIL_BIAS_MAX = 1e-6

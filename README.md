@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout, renders every schematic and compiles the sequencer for d_cosim into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC and then of the output stage. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt and at the four corners of `make mc`, outside CI, because one run takes about a minute of CPU. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC, then of the output stage and then of the bottom switches' gate rail. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt and at the four corners of `make mc`, outside CI, because one run takes about a minute of CPU. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 
@@ -37,7 +37,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/primitives/ | One generator per primitive: mirror_array, matched_pair, tap_ring, nwell_ring, bias_route, level_shifter, switch_quad |
 | gimstimlib/cells/ | Cell assembly: sink_dac, hbridge, stim_channel and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
-| gimstimlib/sizing/ | Sizes of the sink DAC and the output stage, and the study that derives and checks them |
+| gimstimlib/sizing/ | Sizes of the sink DAC, the output stage and its gate rail, and the study that derives and checks them |
 | gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. They run as post scripts: the DAC model check after the DNL bench, the compliance figures after the compliance bench, the charge cross-check after the charge and residual benches, and the supply figures after the supply and ripple benches. The guard-ring and bias-shield rules run as a command bench |
 | rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
 | benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter, each rail on a disturbance node that the bench ties to ground or drives) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |

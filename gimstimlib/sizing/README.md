@@ -1,10 +1,10 @@
 # Sizing
 
-This folder holds the sizes of the cascoded 6-bit sink DAC (`SIZES` in sink_dac.py) and of the output stage (`BRIDGE_SIZES` in hbridge.py), and the study that derives and checks them. The schematic writer and the layout generator both read these sizes, so a change here moves schematic and layout together.
+This folder holds the sizes of the cascoded 6-bit sink DAC (`SIZES` in sink_dac.py) and of the output stage with its gate rail (`BRIDGE_SIZES` in hbridge.py), and the study that derives and checks them. The schematic writer and the layout generator both read these sizes, so a change here moves schematic and layout together.
 
 ## Running the study
 
-Run `make sizing`, or `.venv/bin/python -m gimstimlib.sizing` from the repository root. It runs the sink DAC study first and the output stage second, each in build/work/sizing/, and each ends with a check table of its committed sizes and the ngspice CPU time it used. The exit status is 0 only if every check of both parts passes. You can pass `--part dac` or `--part output` to run one part, and `--jobs 2` to run two decks at a time.
+Run `make sizing`, or `.venv/bin/python -m gimstimlib.sizing` from the repository root. It runs the sink DAC study first, the output stage second and the gate rail third, each in build/work/sizing/, and each ends with a check table of its committed sizes and the ngspice CPU time it used. The exit status is 0 only if every check of every part passes. You can pass `--part dac`, `--part output` or `--part rail` to run one part, and `--jobs 2` or `--jobs 3` to run that many decks at a time.
 
 ## Sink DAC
 
@@ -86,12 +86,12 @@ The replica diode and the cascode are sized together. A narrower cascode raises 
 
 ### Design
 
-The bridge has two top switches (pfet_g5v0d10v5) from vdd5 to e1 and e2, and two bottom switches (nfet_g5v0d10v5) from e1 and e2 to the sink. Each gate has its own level shifter: a thin-oxide input inverter on vdd18, two thick-oxide pull-downs, two long-channel cross-coupled pull-ups to vdd5, and a 5 V output inverter. The shifters of the top switches are inverting, because a pfet switch is on with its gate low.
+The bridge has two top switches (pfet_g5v0d10v5) from vdd5 to e1 and e2, and two bottom switches (nfet_g5v0d10v5) from e1 and e2 to the sink. Each gate has its own level shifter: a thin-oxide input inverter on vdd18, two thick-oxide pull-downs, two long-channel cross-coupled pull-ups to vdd5, and a 5 V output inverter. The shifters of the top switches are inverting, because a pfet switch is on with its gate low. The output inverters of the bottom switches run from the gate rail vgate instead of vdd5 (see Gate rail).
 
 | Device | Kind | W per finger (um) | L (um) | Fingers | Instances |
 |---|---|---|---|---|---|
 | top switch (xtop_e1, xtop_e2) | pfet_g5v0d10v5 | 10.0 | 0.5 | 10 | 2 |
-| bottom switch (xbot_e1, xbot_e2) | nfet_g5v0d10v5 | 5.0 | 0.5 | 8 | 2 |
+| bottom switch (xbot_e1, xbot_e2) | nfet_g5v0d10v5 | 5.0 | 0.5 | 12 | 2 |
 | input inverter n (inn) | nfet_01v8 | 1.0 | 0.5 | 1 | 1 per shifter |
 | input inverter p (inp) | pfet_01v8 | 2.0 | 0.5 | 1 | 1 per shifter |
 | pull-down (pd, pdb) | nfet_g5v0d10v5 | 5.0 | 0.5 | 1 | 2 per shifter |
@@ -105,12 +105,12 @@ The output stage part is in output_stage.py, and its decks are in output_benches
 
 | Step | Deck | Result |
 |---|---|---|
-| Corners | The rendered switch_quad, one pull-down and one pull-up of the committed sizes, and the rendered hbridge with its enable drivers. One run per process, with an operating point and a transient at each of its corners of the locked limits | Switch drops, shifter ratio, delays |
+| Corners | The rendered switch_quad with a copy of the gate rail's devices, one pull-down and one pull-up of the committed sizes, and the rendered hbridge with its enable drivers. One run per process, with an operating point and a transient at each of its corners of the locked limits | Switch drops, shifter ratio, delays |
 | Flip sweep | The rendered level_shifter at fs, -40 C, vdd5 5.5 V, one transient per vdd18 level from 1.62 V down to 0.9 V in 10 mV steps | Lowest vdd18 at which the shifter flips |
 
 ### Definitions
 
-The switch drop comes from the quad with top_e2 and bot_e1 closed. Their gates sit at vss and vdd5, the levels that the output inverters give. An ideal 504 uA source from e2 to e1 takes the place of the load, and a bench source holds the sink at 0.8 V. The top drop is vdd5 less v(e2), and the bottom drop is v(e1) less v(sink). The bottom switch's body is at vss, so it sees 0.8 V of source-to-body bias.
+The switch drop comes from the quad with top_e2 and bot_e1 closed. The top gate sits at vss, and the bottom gate sits on a vgate node made by the gate rail's devices of BRIDGE_SIZES on the nets of the hbridge schematic. These are the levels that the output inverters give. An ideal 504 uA source from e2 to e1 takes the place of the load, and a bench source holds the sink at 0.8 V. The top drop is vdd5 less v(e2), and the bottom drop is v(e1) less v(sink). The bottom switch's body is at vss, so it sees 0.8 V of source-to-body bias.
 
 The shifter ratio is the pull-down current over the pull-up current at the flip point. The flip point has both drains at vdd5/2, the pull-down gate at vdd18 and the pull-up gate at vss. The pull-up is fully on there, because the other latch node is still low when the flip starts. The ratio with the supply step uses a second pull-down with its gate at vdd18 less 100 mV.
 
@@ -136,48 +136,48 @@ The plan sets the drop budget at ss, 85 C, vdd5 4.5 V (ss_hot_low) and the ratio
 
 ### Results
 
-These figures come from the `make sizing` run made with the commit that gave the shifter's input inverter 0.5 um gates. The output stage took 61.8 s of ngspice CPU time there, one run at a time, beside other simulations on the machine. The committed BRIDGE_SIZES meet every target.
+These figures come from `python -m gimstimlib.sizing --part output --jobs 3`, run after the bottom switch grew to 60 um and its gate moved to the gate rail. The output stage took 44.4 s of ngspice CPU time there. The committed BRIDGE_SIZES meet every target. With the bottom gate at vdd5, the 60 um switch dropped 22.2 mV at ss_hot_low and 19.2 mV at ss_hot_high. The rail's lower gate voltage raises that to 30.1 mV and 22.9 mV.
 
 | Figure | Value | Corner |
 |---|---|---|
 | Worst top switch drop | 32.8 mV | ss_hot_low |
-| Worst bottom switch drop | 33.5 mV | ss_hot_low |
+| Worst bottom switch drop | 30.1 mV | ss_hot_low |
 | Shifter ratio | 6.63 | fs_cold_split, the lowest |
 | Shifter ratio with vdd18 100 mV lower | 5.30 | fs_cold_split, the lowest |
 | Lowest flipping vdd18 | 1.05 V (1.04 V does not flip) | fs, -40 C, vdd5 5.5 V |
-| Worst on-delay | 3.60 ns, top_e1 | ss_hot_low |
-| Worst off-delay | 3.62 ns, bot_e1 | ss_hot_low |
-| Worst on-delay difference | 0.02 ns | tt_cold_low |
+| Worst on-delay | 3.61 ns, top_e2 | ss_hot_low |
+| Worst off-delay | 2.69 ns, bot_e1 | ss_hot_low |
+| Worst on-delay difference | 0.03 ns | fs_hot_low |
 
 The same run at every corner. Top and bottom delays are the later of the e1 and e2 switches.
 
 | Corner | Top drop mV | Bottom drop mV | Ratio | Ratio, step | On top ns | On bottom ns | Off top ns | Off bottom ns | Cathodic on ns | Anodic on ns | On difference ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25.7 | 24.7 | 14.68 | 12.80 | 2.52 | 0.31 | 0.58 | 2.53 | 2.52 | 2.52 | 0.003 |
-| tt_cold_low | 22.4 | 21.3 | 12.22 | 10.13 | 2.32 | 0.38 | 0.71 | 2.39 | 2.32 | 2.29 | 0.023 |
-| tt_cold_high | 20.1 | 19.1 | 13.86 | 12.37 | 1.93 | 0.24 | 0.47 | 1.94 | 1.93 | 1.93 | 0.004 |
-| tt_hot_low | 31.5 | 32.0 | 14.50 | 12.28 | 3.13 | 0.40 | 0.76 | 3.25 | 3.13 | 3.13 | 0.002 |
-| tt_hot_high | 28.0 | 27.7 | 15.90 | 14.27 | 2.62 | 0.29 | 0.54 | 2.66 | 2.62 | 2.62 | 0.002 |
-| ss_cold_low | 23.3 | 22.1 | 12.42 | 10.09 | 2.60 | 0.41 | 0.78 | 2.75 | 2.59 | 2.60 | 0.004 |
-| ss_cold_high | 20.8 | 19.7 | 14.70 | 13.00 | 2.18 | 0.26 | 0.48 | 2.13 | 2.17 | 2.18 | 0.005 |
-| ss_hot_low | 32.8 | 33.5 | 14.68 | 12.26 | 3.60 | 0.44 | 0.83 | 3.62 | 3.60 | 3.60 | 0.003 |
-| ss_hot_high | 28.9 | 28.9 | 16.71 | 14.89 | 2.97 | 0.31 | 0.58 | 2.97 | 2.97 | 2.96 | 0.004 |
-| ff_cold_low | 21.5 | 20.5 | 12.15 | 10.25 | 2.15 | 0.34 | 0.67 | 2.20 | 2.15 | 2.15 | 0.001 |
-| ff_cold_high | 19.4 | 18.5 | 13.31 | 11.96 | 1.75 | 0.23 | 0.43 | 1.70 | 1.75 | 1.74 | 0.004 |
-| ff_hot_low | 30.3 | 30.5 | 14.49 | 12.43 | 2.84 | 0.36 | 0.69 | 2.91 | 2.84 | 2.83 | 0.001 |
-| ff_hot_high | 27.0 | 26.6 | 15.40 | 13.91 | 2.37 | 0.26 | 0.50 | 2.37 | 2.37 | 2.36 | 0.002 |
-| sf_cold_low | 23.0 | 20.6 | 15.42 | 13.18 | 2.33 | 0.34 | 0.76 | 2.56 | 2.31 | 2.33 | 0.013 |
-| sf_cold_high | 20.6 | 18.6 | 16.24 | 14.67 | 1.91 | 0.21 | 0.45 | 1.90 | 1.91 | 1.90 | 0.003 |
-| sf_hot_low | 32.5 | 30.8 | 18.01 | 15.61 | 3.09 | 0.36 | 0.76 | 3.16 | 3.08 | 3.09 | 0.005 |
-| sf_hot_high | 28.6 | 26.9 | 18.56 | 16.84 | 2.59 | 0.26 | 0.54 | 2.62 | 2.59 | 2.59 | 0.002 |
-| fs_cold_low | 21.7 | 22.0 | 9.35 | 7.43 | 2.37 | 0.42 | 0.79 | 2.49 | 2.37 | 2.35 | 0.019 |
-| fs_cold_high | 19.7 | 19.6 | 11.67 | 10.24 | 1.95 | 0.26 | 0.46 | 1.87 | 1.94 | 1.95 | 0.003 |
-| fs_hot_low | 30.7 | 33.3 | 11.37 | 9.35 | 3.20 | 0.45 | 0.76 | 3.20 | 3.20 | 3.19 | 0.011 |
-| fs_hot_high | 27.3 | 28.6 | 13.46 | 11.91 | 2.65 | 0.32 | 0.55 | 2.65 | 2.65 | 2.65 | 0.002 |
-| sf_cold_split | 20.6 | 18.6 | 10.63 | 9.11 | 2.01 | 0.37 | 0.79 | 2.22 | 2.01 | 2.01 | 0.005 |
-| fs_cold_split | 19.7 | 19.6 | 6.63 | 5.30 | 2.08 | 0.46 | 0.82 | 2.19 | 2.08 | 2.07 | 0.010 |
+| tt | 25.7 | 20.5 | 14.68 | 12.80 | 2.53 | 0.42 | 0.58 | 1.67 | 2.53 | 2.52 | 0.008 |
+| tt_cold_low | 22.4 | 19.4 | 12.22 | 10.13 | 2.32 | 0.53 | 0.71 | 1.54 | 2.32 | 2.32 | 0.005 |
+| tt_cold_high | 20.1 | 15.0 | 13.86 | 12.37 | 1.92 | 0.32 | 0.47 | 1.30 | 1.91 | 1.92 | 0.015 |
+| tt_hot_low | 31.5 | 28.1 | 14.50 | 12.28 | 3.13 | 0.55 | 0.76 | 2.41 | 3.13 | 3.12 | 0.008 |
+| tt_hot_high | 28.0 | 21.8 | 15.90 | 14.27 | 2.62 | 0.38 | 0.54 | 1.84 | 2.62 | 2.62 | 0.001 |
+| ss_cold_low | 23.3 | 20.8 | 12.42 | 10.09 | 2.58 | 0.58 | 0.78 | 1.80 | 2.58 | 2.58 | 0.003 |
+| ss_cold_high | 20.8 | 15.7 | 14.70 | 13.00 | 2.18 | 0.34 | 0.48 | 1.40 | 2.18 | 2.17 | 0.008 |
+| ss_hot_low | 32.8 | 30.1 | 14.68 | 12.26 | 3.61 | 0.62 | 0.83 | 2.69 | 3.61 | 3.61 | 0.006 |
+| ss_hot_high | 28.9 | 22.9 | 16.71 | 14.89 | 2.97 | 0.41 | 0.58 | 2.10 | 2.97 | 2.97 | 0.001 |
+| ff_cold_low | 21.5 | 18.3 | 12.15 | 10.25 | 2.15 | 0.48 | 0.67 | 1.44 | 2.15 | 2.15 | 0.006 |
+| ff_cold_high | 19.4 | 14.4 | 13.31 | 11.96 | 1.75 | 0.30 | 0.44 | 1.17 | 1.73 | 1.75 | 0.014 |
+| ff_hot_low | 30.3 | 26.2 | 14.49 | 12.43 | 2.85 | 0.50 | 0.69 | 2.09 | 2.85 | 2.84 | 0.009 |
+| ff_hot_high | 27.0 | 20.7 | 15.40 | 13.91 | 2.37 | 0.34 | 0.50 | 1.64 | 2.37 | 2.36 | 0.004 |
+| sf_cold_low | 23.0 | 19.1 | 15.42 | 13.18 | 2.32 | 0.53 | 0.76 | 1.59 | 2.29 | 2.32 | 0.033 |
+| sf_cold_high | 20.6 | 14.8 | 16.24 | 14.67 | 1.90 | 0.30 | 0.45 | 1.21 | 1.90 | 1.90 | 0.006 |
+| sf_hot_low | 32.5 | 27.5 | 18.01 | 15.61 | 3.08 | 0.53 | 0.79 | 2.27 | 3.08 | 3.08 | 0.003 |
+| sf_hot_high | 28.6 | 21.4 | 18.56 | 16.84 | 2.59 | 0.36 | 0.54 | 1.73 | 2.59 | 2.59 | 0.002 |
+| fs_cold_low | 21.7 | 19.8 | 9.35 | 7.43 | 2.38 | 0.55 | 0.79 | 1.74 | 2.36 | 2.38 | 0.021 |
+| fs_cold_high | 19.7 | 15.3 | 11.67 | 10.24 | 1.95 | 0.33 | 0.46 | 1.28 | 1.95 | 1.95 | 0.006 |
+| fs_hot_low | 30.7 | 28.7 | 11.37 | 9.35 | 3.23 | 0.59 | 0.76 | 2.43 | 3.20 | 3.23 | 0.033 |
+| fs_hot_high | 27.3 | 22.2 | 13.46 | 11.91 | 2.65 | 0.40 | 0.55 | 1.92 | 2.65 | 2.65 | 0.002 |
+| sf_cold_split | 20.6 | 14.5 | 10.63 | 9.11 | 2.01 | 0.48 | 0.79 | 1.54 | 2.01 | 2.00 | 0.011 |
+| fs_cold_split | 19.7 | 15.0 | 6.63 | 5.30 | 2.08 | 0.56 | 0.82 | 1.61 | 2.07 | 2.08 | 0.008 |
 
-tests/test_output_stage.py compares the drop at tt with 504 uA over the slope of each switch's Id-Vds curve at zero Vds, from a separate simulation at the same bias. Its run gave 25.70 mV against 25.58 mV for the top switch and 24.74 mV against 24.54 mV for the bottom switch.
+tests/test_output_stage.py compares the drop at tt with 504 uA over the slope of each switch's Id-Vds curve at zero Vds, from a separate simulation at the same bias. The bottom switch's gate sits on the gate rail there too. Its run gave 25.70 mV against 25.58 mV for the top switch and 20.52 mV against 20.33 mV for the bottom switch.
 
 ### Notes
 
@@ -188,3 +188,98 @@ The input inverter has 0.5 um gates. With 0.15 um gates the nfet_01v8 failed New
 The pull-up sets both the ratio and the slow edges. In a trial deck at fs_cold_split it carried 57 uA at the flip point against 378 uA in the pull-down, which is why the ratio and the lowest flipping vdd18 have wide margins.
 
 These figures come from the schematic. Wiring capacitance on the gate and latch nets adds to the delays in the extracted netlist, which this study does not simulate. The static supply current of the shifters is not computed here.
+
+## Gate rail
+
+### Design
+
+The output inverters of the two bottom switches run from vgate, a rail 0.95 V to 1.45 V below vdd5 over the corners that the hbridge cell makes for itself. A diode-connected pfet from vdd5 sets vgate, a chain of long nfets with their gates on vdd18 pulls its bias current from vgate to vss, and a MOS capacitor holds vgate while a bottom switch's gate charges from it. With vdd5 at 5.5 V and a small load voltage, the closed bottom switch works as a cascode. With its gate at vdd5 the sink node rose to about 4 V, and impact ionisation in the DAC's cascodes lifted the output current. With the gate on vgate the sink node stops near vgate less the switch's threshold and overdrive.
+
+| Device | Kind | W per finger (um) | L (um) | Fingers | Instances |
+|---|---|---|---|---|---|
+| rail diode (xrail_diode) | pfet_g5v0d10v5 | 1.0 | 4.0 | 1 | 1 |
+| rail bias chain (xrail_bias0 to xrail_bias2) | nfet_g5v0d10v5 | 0.42 | 20.0 | 1 | 3 in series |
+| rail capacitor (xrail_capacitor) | nfet_g5v0d10v5 | 30.0 | 8.0 | 8 | 1, gate on vgate, source, drain and body on vss |
+
+The capacitor's size is a placeholder that the layout will set. The study reads it from BRIDGE_SIZES.rail and assumes no value.
+
+### Steps
+
+The gate rail part is in gate_rail.py, and its decks are in gate_rail_benches.py. It makes one ngspice run per process in build/work/sizing/gate_rail/, with an operating point and a transient at each of the process's corners of the locked limits. Run it with `make sizing` or `.venv/bin/python -m gimstimlib.sizing --part rail`.
+
+### Definitions
+
+Every deck builds the rail from BRIDGE_SIZES.rail on the nets of the hbridge schematic. A 0 V meter between the diode's drain and vgate reads the bias current.
+
+| Figure | Bench |
+|---|---|
+| vgate, rail drop | The rail alone. The rail drop is vdd5 less vgate |
+| Sink top | A top switch with its gate at vss above a bottom switch with its gate on vgate and its body on vss, and 504 uA pulled from the bottom switch's source. The sink top is that source's voltage |
+| Drop, sink 0.8 V | A bottom switch with its gate on vgate, 504 uA forced into its drain and its source held at 0.8 V |
+| Drop, bridge sink | The same, with the source at vdd5 less 504 uA times 7.2 kOhm, the sink node of benches/bridge.sp |
+| Sag | A second rail feeds the bottom switch's output inverter, which closes a bottom switch |
+
+In the sag bench the switch's drain hangs from vdd5 less 0.5 V through 3.7 kOhm. Its source carries 0.3 pF to vss and the sink source of the output stage bench, 504 uA times tanh(v / 0.1 V). The inverter's input steps from vdd5 to 0 with a 1 ns edge at 200 ns. The transient starts from the operating point with a largest step of 0.2 ns. The sag is vgate at the last step before the edge less its lowest value within 1 us after it. The peak comes within 2 ns of the edge. A 5 ns step missed 2 mV of it at ff_hot_high, and 0.2 ns came within 2 mV of a 0.05 ns run at every ff corner. If the switch's gate never reaches 90 % of the rail, the sag reads as no figure and its check fails. The study also checks that vgate moved by at most 1 mV before the edge, so that the sag is read from a settled rail.
+
+### Targets
+
+The limits are in targets.py. The drop limit leaves 8 mV of the 50 mV switch budget for wiring, because the extracted hbridge added about 6.5 mV to the 40 um switch's drop at ss_hot_high and ss_hot_low.
+
+| Check | Target |
+|---|---|
+| Sink top, worst corner | at most 3.3 V |
+| Bottom switch drop at 504 uA, sink at 0.8 V and at the bridge sink, worst corner | at most 42 mV |
+| Rail sag, worst corner | at most 50 mV |
+| Rail bias current, worst corner | at most 1 uA, because it counts in the quiescent current |
+| vgate drift before the edge, worst corner | at most 1 mV |
+
+### Results
+
+These figures come from `python -m gimstimlib.sizing --part rail --jobs 3`, which took 14.9 s of ngspice CPU time. Every check passes except the sag, which exceeds 50 mV at every corner with the placeholder capacitor.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Highest sink top | 3.091 V | ff_hot_high |
+| Largest drop, sink at 0.8 V | 30.1 mV | ss_hot_low |
+| Largest drop, bridge sink | 36.0 mV | ss_hot_high |
+| Largest bias current | 563 nA | ff_cold_high |
+| Largest sag | 98.2 mV | ff_hot_high |
+| Rail drop | 0.947 V to 1.444 V | fs_hot_low to sf_cold_high |
+
+The capacitor gives 5.48 pF at ff_hot_high, read as the model's gate capacitance at the operating point. If the sag falls inversely with the capacitance, a 50 mV sag there needs about 10.8 pF, or 3770 um2 of gate. A trial run with the capacitor's fingers widened to that area gave 50.5 mV at ff_hot_high, and 3940 um2 (11.2 pF) gave 48.4 mV. BRIDGE_SIZES was not changed.
+
+The same run at every corner. Bias is in nA, vth is the bottom switch's threshold at the sink-top operating point, and the bridge sink is in V.
+
+| Corner | vdd5 V | vgate V | Rail drop V | Bias nA | Sink top V | vth V | Drop, sink 0.8 V mV | Bridge sink V | Drop, bridge sink mV | Sag mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 3.818 | 1.182 | 274 | 2.482 | 1.237 | 20.5 | 1.371 | 26.6 | 76.8 |
+| tt_cold_low | 4.5 | 3.259 | 1.241 | 212 | 1.944 | 1.242 | 19.4 | 0.871 | 20.2 | 62.1 |
+| tt_cold_high | 5.5 | 4.159 | 1.341 | 471 | 2.765 | 1.334 | 15.0 | 1.871 | 23.4 | 86.5 |
+| tt_hot_low | 4.5 | 3.454 | 1.046 | 171 | 2.176 | 1.143 | 28.1 | 0.871 | 29.1 | 68.7 |
+| tt_hot_high | 5.5 | 4.365 | 1.135 | 330 | 3.006 | 1.238 | 21.8 | 1.871 | 33.2 | 92.6 |
+| ss_cold_low | 4.5 | 3.240 | 1.260 | 170 | 1.869 | 1.290 | 20.8 | 0.871 | 21.7 | 58.6 |
+| ss_cold_high | 5.5 | 4.143 | 1.357 | 387 | 2.688 | 1.387 | 15.7 | 1.871 | 25.5 | 82.4 |
+| ss_hot_low | 4.5 | 3.433 | 1.067 | 141 | 2.097 | 1.192 | 30.1 | 0.871 | 31.2 | 65.3 |
+| ss_hot_high | 5.5 | 4.348 | 1.152 | 278 | 2.924 | 1.291 | 22.9 | 1.871 | 36.0 | 87.8 |
+| ff_cold_low | 4.5 | 3.280 | 1.220 | 260 | 2.023 | 1.192 | 18.3 | 0.871 | 18.9 | 65.8 |
+| ff_cold_high | 5.5 | 4.176 | 1.324 | 563 | 2.845 | 1.278 | 14.4 | 1.871 | 21.5 | 91.1 |
+| ff_hot_low | 4.5 | 3.475 | 1.025 | 204 | 2.258 | 1.092 | 26.2 | 0.871 | 27.1 | 72.3 |
+| ff_hot_high | 5.5 | 4.385 | 1.115 | 388 | 3.091 | 1.183 | 20.7 | 1.871 | 30.6 | 98.2 |
+| sf_cold_low | 4.5 | 3.158 | 1.342 | 257 | 1.951 | 1.135 | 19.1 | 0.871 | 19.9 | 57.9 |
+| sf_cold_high | 5.5 | 4.056 | 1.444 | 539 | 2.770 | 1.226 | 14.8 | 1.871 | 23.0 | 81.7 |
+| sf_hot_low | 4.5 | 3.354 | 1.146 | 201 | 2.185 | 1.036 | 27.5 | 0.871 | 28.5 | 65.6 |
+| sf_hot_high | 5.5 | 4.265 | 1.235 | 372 | 3.015 | 1.131 | 21.4 | 1.871 | 32.4 | 87.8 |
+| fs_cold_low | 4.5 | 3.360 | 1.140 | 172 | 1.937 | 1.349 | 19.8 | 0.871 | 20.6 | 66.4 |
+| fs_cold_high | 5.5 | 4.261 | 1.239 | 409 | 2.758 | 1.441 | 15.3 | 1.871 | 23.8 | 90.4 |
+| fs_hot_low | 4.5 | 3.553 | 0.947 | 144 | 2.166 | 1.250 | 28.7 | 0.871 | 29.7 | 70.7 |
+| fs_hot_high | 5.5 | 4.465 | 1.035 | 291 | 2.997 | 1.345 | 22.2 | 1.871 | 34.0 | 97.0 |
+| sf_cold_split | 5.5 | 4.158 | 1.342 | 258 | 2.861 | 1.236 | 14.5 | 1.871 | 21.6 | 85.1 |
+| fs_cold_split | 5.5 | 4.359 | 1.141 | 173 | 2.846 | 1.450 | 15.0 | 1.871 | 22.5 | 94.2 |
+
+tests/test_gate_rail.py compares the sink top at tt with vgate less the switch's threshold and its Vdsat, both read from the model at the sink-top operating point. Its run gave 2.482 V against 2.450 V (vgate 3.818 V, vth 1.237 V, Vdsat 0.130 V). The square-law overdrive 2 Id / gm reads 0.212 V there and overstates the overdrive, because the switch is near moderate inversion.
+
+### Notes
+
+The sag has two parts. At ff_hot_high vgate settles about 75 mV low within 5 ns of the edge, once the switch's gate has taken its charge. A further dip of about 24 mV comes within 2 ns of the edge and is gone by then. The diode's sub-microampere current recovers only about 27 mV of the sag in the following microsecond.
+
+These figures come from the schematic. The capacitor's area, and the wiring of vgate in the layout, must be checked again when the layout sets them.
