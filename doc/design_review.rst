@@ -166,8 +166,28 @@ Review of the channel assembly and the channel benches
      - The cascodes' impact-ionisation current lifts the full-scale current when the sink node tops out near 4 V
      - major
      - At sf, -40 C, vdd5 5.5 V the sink node reaches 4.02 V and the current rises by 0.88 % against the 1 % row, while the spread from 0.8 V to 2.5 V is 0.15 %.
-     - The plan states the effect. The compliance bench prints the spread below 2.5 V and the highest sink voltage beside the row figure. The cure, bottom-switch gates driven about one threshold below vdd5, is the design step after the channel benches.
-     - The compliance bench on the extracted stim_channel at all 23 corners. In the ``signoff run`` at 7ab9ea6 fs_droop is at most 0.904 % (sf_cold_split, sink node up to 4.03 V), while droop_25_pct there is 0.155 % and at most 0.197 % at any corner (fs_cold_low). The charge bench shows the same effect in the charge: in the ``signoff run`` at 6b24cf5 its worst mismatch is 0.188 % at sf_cold_split, where the anodic plateau current exceeds the cathodic one by 0.19 % (506.17 uA against 505.22 uA), against 0.034 % at tt. The cure has no row of its own in the locked pending list.
+     - The bottom switches' output inverters run from a gate rail vgate, 0.95 V to 1.44 V below vdd5 over the corners, made in hbridge from a diode-connected pfet, a chain of three long nfets on vdd18 (141 nA to 563 nA) and a 1,760 um2 MOS capacitor. The bottom switch grew from 40 um to 60 um to keep its drop. gimstimlib/sizing/gate_rail.py sizes the rail and prints it at every corner.
+     - The compliance bench on the extracted stim_channel at all 23 corners and the own row sink_top (at most 3.5 V). Before the rail, in the ``signoff run`` at 7ab9ea6, fs_droop was at most 0.904 % (sf_cold_split, sink node up to 4.03 V) and the charge mismatch at most 0.188 % (``signoff run`` at 6b24cf5). With the rail, in ``signoff sim`` runs at fb3aed5 on the extracted channel (the layout of the final commit), the sink node tops out at 3.093 V (ff_hot_high), fs_droop is at most 0.214 % (fs_hot_high), the charge mismatch at most 0.0019 % (fs_hot_low) and 0.0019 % over the 40 mismatch samples, and the bridge drop at most 40.77 mV (ss_hot_high). The fault gate_rail_shorted shorts vgate to vdd5 in the layout and the schematic, and must fail sink_top.
+
+Review of the design steps
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - With the gate rail, the sink top is highest at ff hot, not ff cold
+     - minor
+     - A 1/4 um pfet diode at 300 nA drops 1.233 V at ff, -40 C and 1.073 V at ff, 85 C. With 504 uA, vdd5 at 5.5 V and a 60 um bottom switch the sink tops out at 2.94 V and 3.14 V, so a rail sized to 3.1 V at ff_cold_high puts ff_hot_high near 3.3 V.
+     - The rail is sized against ff_hot_high for the sink top and ss_hot_low for the drop. The bias chain's current follows vdd18 and the process, which deepens the drop at ff and eases it at ss.
+     - The rail table of ``python -m gimstimlib.sizing --part rail`` (sink top 3.091 V at ff_hot_high on the schematic, 2.845 V at ff_cold_high) and the compliance bench's sink_top_v on the extracted channel, 3.093 V at ff_hot_high in the ``signoff sim`` run at fb3aed5, against the own row sink_top at 3.5 V.
 
 Findings of the channel benches
 -------------------------------

@@ -34,7 +34,8 @@ def with_point(bad):
 def test_rail_devices_match_the_template():
     rendered = netlists.hbridge().splitlines()
     lines = rail_devices(vss="vss")
-    assert len(lines) == 2 + benches.BRIDGE_SIZES.rail.bias_count
+    rail = benches.BRIDGE_SIZES.rail
+    assert len(lines) == 1 + rail.bias_count + rail.capacitor_count
     for line in lines:
         assert line in rendered, line
 

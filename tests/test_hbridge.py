@@ -8,6 +8,7 @@ from gimstimlib.cells import hbridge as bridge
 from gimstimlib.cells.library import PORTS
 from gimstimlib.magic import Rect, Tcl
 from gimstimlib.magic.cell import Cell
+from gimstimlib.magic.devices import Shape
 from gimstimlib.primitives.level_shifter import level_shifter
 from gimstimlib.primitives.switch_quad import RISER_WIDTH, switch_quad
 from gimstimlib.sizing.hbridge import BRIDGE_SIZES
@@ -24,13 +25,33 @@ def quad_with_gates(order):
     return Cell(Tcl("quad"), Rect(0.0, 0.0, 40.0, 10.0), pins)
 
 
+def rail_shape(transistor):
+    """A device outline like the generator's for a long device: strips one gate length and 0.33 um apart."""
+    pitch = transistor.l + 0.29
+    height = transistor.w + 0.57
+    strips = [Rect(0.03 + index * pitch, 0.13, 0.26 + index * pitch, 0.13 + transistor.w)
+              for index in range(transistor.nf + 1)]
+    gates = [Rect(left.x2 + 0.05, height - 0.28, right.x1 - 0.05, height - 0.05)
+             for left, right in zip(strips, strips[1:])]
+    return Shape(strips[-1].x2 + 0.03, height, gates, strips)
+
+
+def stand_in_shapes():
+    rail = {transistor: rail_shape(transistor) for transistor in bridge.rail_devices(BRIDGE_SIZES.rail)}
+    return {**SHIFTER_SHAPES, **shapes_of(BRIDGE_SIZES), **rail}
+
+
+def draw(plain_rail=True):
+    shapes = stand_in_shapes()
+    plain = level_shifter(BRIDGE_SIZES.shifter, shapes, name="level_shifter_rail", rail=plain_rail)
+    inverting = level_shifter(BRIDGE_SIZES.shifter, shapes, name="level_shifter_inverting", inverting=True)
+    return bridge.hbridge(switch_quad(BRIDGE_SIZES, shapes), plain, inverting, BRIDGE_SIZES.rail, shapes)
+
+
 @pytest.fixture(scope="module")
 def cell():
     print("\ndrawing the hbridge in Tcl from stand-in device shapes")
-    shapes = {**SHIFTER_SHAPES, **shapes_of(BRIDGE_SIZES)}
-    plain = level_shifter(BRIDGE_SIZES.shifter, shapes, name="level_shifter")
-    inverting = level_shifter(BRIDGE_SIZES.shifter, shapes, name="level_shifter_inverting", inverting=True)
-    return bridge.hbridge(switch_quad(BRIDGE_SIZES, shapes), plain, inverting)
+    return draw()
 
 
 def test_upside_down_pins_mirror_within_the_outline():
@@ -109,8 +130,8 @@ def test_shifters_follow_the_gates_in_both_orders():
 
 
 def test_pins_leave_their_edges(cell):
-    outline = cell.outline
-    print(f"outline {outline.width:.2f} x {outline.height:.2f} um")
+    _, outline = cell.points["body"]
+    print(f"body {outline.width:.2f} x {outline.height:.2f} um")
     assert sorted(cell.pins) == sorted(PORTS["hbridge"])
     for net, (layer, rect) in cell.pins.items():
         print(f"{net}: {layer} x {rect.x1:.3f} to {rect.x2:.3f} um, y {rect.y1:.3f} to {rect.y2:.3f} um")
@@ -133,16 +154,37 @@ def test_pins_do_not_touch(cell):
 def test_two_cells_of_each_shifter_and_the_quad_upside_down(cell):
     calls = [line for line in cell.tcl.lines if line.startswith("getcell")]
     print("\n".join(calls))
-    assert sum(line.startswith("getcell level_shifter child") for line in calls) == 2
+    assert sum(line.startswith("getcell level_shifter_rail child") for line in calls) == 2
     assert sum(line.startswith("getcell level_shifter_inverting child") for line in calls) == 2
     assert sum(line.startswith("getcell switch_quad v child") for line in calls) == 1
 
 
 def test_shifters_of_unequal_size_fail():
-    shapes = {**SHIFTER_SHAPES, **shapes_of(BRIDGE_SIZES)}
-    plain = level_shifter(BRIDGE_SIZES.shifter, shapes)
+    shapes = stand_in_shapes()
+    plain = level_shifter(BRIDGE_SIZES.shifter, shapes, rail=True)
     inverting = level_shifter(BRIDGE_SIZES.shifter, shapes, inverting=True)
     taller = replace(inverting, outline=Rect(0.0, 0.0, inverting.outline.x2, inverting.outline.y2 + 1.0))
     for pair in ((plain, taller), (taller, plain)):
         with pytest.raises(ValueError, match="differ in size"):
-            bridge.hbridge(switch_quad(BRIDGE_SIZES, shapes), *pair)
+            bridge.hbridge(switch_quad(BRIDGE_SIZES, shapes), *pair, BRIDGE_SIZES.rail, shapes)
+
+
+def test_rail_devices_are_drawn_once(cell):
+    calls = [line for line in cell.tcl.lines if "magic::gencell" in line]
+    names = sorted(line.split()[2] for line in calls if " xrail_" in line)
+    print("\n".join(names))
+    rail = BRIDGE_SIZES.rail
+    assert names == sorted(["xrail_diode"] + [f"xrail_bias{index}" for index in range(rail.bias_count)]
+                           + [f"xrail_capacitor{index}" for index in range(rail.capacitor_count)])
+
+
+def test_rail_stays_right_of_the_body_and_within_its_reach(cell):
+    _, body = cell.points["body"]
+    print(f"body {body}, outline {cell.outline}")
+    assert cell.outline.x1 == body.x1 and cell.outline.y1 == body.y1
+    assert body.y2 < cell.outline.y2 <= body.y2 + bridge.RAIL_REACH + 1e-9
+
+
+def test_rightmost_shifter_off_the_rail_fails():
+    with pytest.raises(ValueError, match="gate rail"):
+        draw(plain_rail=False)

@@ -2,6 +2,7 @@
 
 import re
 import shutil
+from dataclasses import replace
 import subprocess
 from pathlib import Path
 
@@ -106,10 +107,16 @@ def test_wiring_meets_the_budget(drawn):
     assert {piece.net for piece in pieces} == {"vdd5", "e1", "e2", "sink", "vss"}
 
 
+def without_rail(bridge):  # noqa: F811
+    """The bridge with its outline cut back to its body, so that a narrower band leaves the rail's room alone."""
+    _, body = bridge.points["body"]
+    return replace(bridge, outline=body)
+
+
 def test_tracks_just_wide_enough_pass(bridge, monkeypatch):  # noqa: F811
     # 3.0 um tracks give 4.85 ohm
     monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 3.0)
-    _, pieces = channel.stim_channel(dac_stand_in(), bridge)
+    _, pieces = channel.stim_channel(dac_stand_in(), without_rail(bridge))
     print(f"3.0 um tracks: {channel.path_ohms(pieces):.3f} ohm")
     assert channel.path_ohms(pieces) <= channel.WIRING_BUDGET
 
@@ -118,6 +125,13 @@ def test_narrow_tracks_fail_the_budget(bridge, monkeypatch):  # noqa: F811
     # 2.8 um tracks give 5.09 ohm
     monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 2.8)
     with pytest.raises(ValueError, match="over 5 ohm"):
+        channel.stim_channel(dac_stand_in(), without_rail(bridge))
+
+
+def test_rail_reaching_the_sink_dac_fails(bridge, monkeypatch):  # noqa: F811
+    # 5.5 um tracks lower the bridge by 1.5 um, past the 1 um that the rail leaves above the sink DAC
+    monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 5.5)
+    with pytest.raises(ValueError, match="gate rail comes within"):
         channel.stim_channel(dac_stand_in(), bridge)
 
 

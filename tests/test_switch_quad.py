@@ -68,8 +68,8 @@ def test_fewest_strips_in_both_orders():
     shapes = shapes_of(BRIDGE_SIZES)
     top, bottom = shapes[BRIDGE_SIZES.top], shapes[BRIDGE_SIZES.bottom]
     print(f"strips: top {len(top.strips)}, bottom {len(bottom.strips)}")
-    assert quad.fewest_strips([top, bottom]) == 4
-    assert quad.fewest_strips([bottom, top]) == 4
+    assert quad.fewest_strips([top, bottom]) == 5
+    assert quad.fewest_strips([bottom, top]) == 5
 
 
 def test_pins_sit_on_the_edges():
@@ -102,7 +102,7 @@ def test_devices_follow_the_sizes():
     print("\n".join(calls))
     assert len(calls) == 4
     assert sum("pfet_g5v0d10v5 xtop_" in line and "w 8 l 0.6 nf 6" in line for line in calls) == 2
-    assert sum("nfet_g5v0d10v5 xbot_" in line and "w 5 l 0.5 nf 8" in line for line in calls) == 2
+    assert sum("nfet_g5v0d10v5 xbot_" in line and "w 5 l 0.5 nf 12" in line for line in calls) == 2
 
 
 def test_current_past_the_drop_limit_fails():

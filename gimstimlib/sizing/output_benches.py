@@ -125,7 +125,8 @@ def rail_devices(sizes=BRIDGE_SIZES, vgate="vgate", vss="0", prefix="xrail_", di
     lines = [f"{prefix}diode {diode_drain or vgate} {vgate} vdd5 vdd5 {netlists.device(rail.diode)}"]
     lines += [f"{prefix}bias{index} {chain[index]} vdd18 {chain[index + 1]} {vss} {netlists.device(rail.bias)}"
               for index in range(rail.bias_count)]
-    lines.append(f"{prefix}capacitor {vss} {vgate} {vss} {vss} {netlists.device(rail.capacitor)}")
+    lines += [f"{prefix}capacitor{index} {vss} {vgate} {vss} {vss} {netlists.device(rail.capacitor)}"
+              for index in range(rail.capacitor_count)]
     return lines
 
 
