@@ -18,6 +18,21 @@ BAR_GAP = 0.2
 SPINE = 0.6
 RING = MARGIN + rules.TAP_WIDTH
 
+# The kit generator's MIM column: each bottom plate is 0.4 um longer than the
+# top plate, plates stand 1.2 um apart, the metal 4 reaches 0.6 um past the
+# column's ends, and the bottom plates' metal 4 strip makes the column 1.86 um
+# wider than a plate. The column keeps 1.2 um of its bottom plate and 1.34 um
+# of its top plate from the vss spine (capm.2b, capm.11), and the top plates'
+# metal 4 starts 0.4 um inside its left edge. The bottom plates' strip is the
+# column's rightmost 0.52 um.
+MIM_PLATE = 0.4
+MIM_GAP = 1.2
+MIM_OVERHANG = 0.6
+MIM_SIDE = 1.86
+MIM_INSET = 1.8
+MIM_TOP_REACH = 1.0
+MIM_STRIP = 0.5
+
 
 @dataclass(frozen=True)
 class RailBlock:
@@ -140,13 +155,13 @@ def gate_rail(tcl, sizes, shapes, x0, straps, vdd18, top_limit):
     tcl.via_stack(x, gate_y, "m1", "m2")
     reach["vgate"] = x + 0.2
 
-    # Take the chain's first drain up to the vgate strap on metal 3
+    # Take the chain's first drain up to the vgate strap on metal 2, right of the
+    # vss strap's end, because no via2 may stand under the MIM column above
     first = placed[0].strips[0]
     pad_rect, link_x = outward(first, "left")
     tcl.paint("m1", pad_rect)
-    tcl.via_stack(link_x, pad_rect.cy, "m1", "m3")
-    tcl.paint("m3", vspan(pad_rect.cy, gate_y, link_x, SPINE))
-    tcl.via_stack(link_x, gate_y, "m2", "m3")
+    tcl.via_stack(link_x, pad_rect.cy, "m1", "m2")
+    tcl.paint("m2", vspan(pad_rect.cy, gate_y, link_x, LINK))
 
     # Place the capacitor devices side by side in a tap ring above the vdd5 strap,
     # with a tap strip between neighbours so that no diffusion lies 15 um from a tap
@@ -194,7 +209,33 @@ def gate_rail(tcl, sizes, shapes, x0, straps, vdd18, top_limit):
     tcl.via_stack(ring_x, vss_y, "m2", "m3")
     reach["vss"] = ring_x + SPINE / 2
 
-    return RailBlock(Rect(x0, 0.0, cap_ring.x2, cap_ring.y2), reach)
+    # Lay the MIM column over the block, its bottom plates on the vgate links' metal 3
+    mim = sizes.mim
+    mim_x = snap(x0 + MIM_INSET)
+    mim_y = snap(vdd18.top)
+    height = mim.count * (mim.l + MIM_PLATE) + (mim.count - 1) * MIM_GAP + 2 * MIM_OVERHANG
+    if mim_y + height > top_limit + 1e-6:
+        raise ValueError(f"the rail's MIM column reaches {mim_y + height:g} um, over {top_limit:g} um")
+    if mim_x + mim.w + MIM_SIDE > down_x - SPINE / 2 - rules.SPACE["m3"]:
+        raise ValueError("the rail's MIM column runs into the capacitor's gate link")
+    tcl.add(f"box {mim_x:g}um {mim_y:g}um {mim_x:g}um {mim_y:g}um")
+    tcl.add(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xrail_mim w {mim.w:g} l {mim.l:g} "
+            f"nx 1 ny {mim.count} dummy 0 square 0 bconnect 1 tconnect 1")
+    tcl.add("select cell xrail_mim")
+    tcl.add(f"move to {mim_x:g}um {mim_y:g}um")
+    tcl.add("select clear")
+
+    # Join the bottom plates' metal 4 strip to the capacitor's gate link
+    link_y = snap((gate_y + bar_y) / 2)
+    tcl.via_stack(down_x, link_y, "m3", "m4")
+    tcl.paint("m4", hspan(mim_x + mim.w + MIM_SIDE - MIM_STRIP, down_x + SPINE / 2, link_y, SPINE))
+
+    # Join the top plates to the vss spine on metal 4
+    tie_y = snap((low_y + high_y) / 2)
+    tcl.via_stack(ring_x, tie_y, "m3", "m4")
+    tcl.paint("m4", hspan(ring_x - SPINE / 2, mim_x + MIM_TOP_REACH, tie_y, SPINE))
+
+    return RailBlock(Rect(x0, 0.0, cap_ring.x2, max(cap_ring.y2, mim_y + height)), reach)
 
 
 def tap_strip(tcl, rect):

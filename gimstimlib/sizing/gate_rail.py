@@ -70,12 +70,14 @@ def report(sizes, points):
     print()
     print("Gate rail devices (BRIDGE_SIZES)")
     devices = [("rail diode", rail.diode, 1), ("rail bias chain", rail.bias, rail.bias_count),
-               ("rail capacitor", rail.capacitor, rail.capacitor_count), ("bottom switch", sizes.bottom, 1),
+               ("rail capacitor", rail.capacitor, rail.capacitor_count),
+               ("bottom switch", sizes.bottom, 1),
                ("top switch", sizes.top, 1), ("output inverter p", sizes.shifter.output_p, 1),
                ("output inverter n", sizes.shifter.output_n, 1)]
-    table(["device", "kind", "W um", "L um", "fingers", "count"],
-          [[name, device.kind, f"{device.total_w:g}", f"{device.l:g}", device.nf, count]
-           for name, device, count in devices])
+    rows = [[name, device.kind, f"{device.total_w:g}", f"{device.l:g}", device.nf, count]
+            for name, device, count in devices]
+    rows.append(["rail MIM capacitor", "cap_mim_m3_1", f"{rail.mim.w:g}", f"{rail.mim.l:g}", 1, rail.mim.count])
+    table(["device", "kind", "W um", "L um", "fingers", "count"], rows)
 
     print()
     print(f"Gate rail at the corners. Bias is the diode's current. Sink top is the bottom switch's source with its "
@@ -108,12 +110,11 @@ def report(sizes, points):
     print(f"  largest sag {1e3 * sag.sag:.1f} mV at {sag.corner.name}")
     print(f"  rail drop {least.rail_drop:.3f} V at {least.corner.name} to {most.rail_drop:.3f} V at {most.corner.name}")
     if not math.isnan(sag.sag) and sag.sag > RAIL_SAG_MAX:
-        # Scale the capacitor by charge sharing, with the sag inverse to the capacitance
-        area = rail.capacitor_count * rail.capacitor.total_w * rail.capacitor.l
+        # Scale the capacitance by charge sharing, with the sag inverse to it
         scale = sag.sag / RAIL_SAG_MAX
         print(f"  a {1e3 * RAIL_SAG_MAX:g} mV sag at {sag.corner.name} needs about {1e12 * scale * sag.capacitance:.1f} pF "
-              f"({scale * area:.0f} um2 of capacitor gate) by charge sharing, against "
-              f"{1e12 * sag.capacitance:.2f} pF ({area:g} um2) there now")
+              f"by charge sharing, against {1e12 * sag.capacitance:.2f} pF there now")
+
 
 def study(args):
     """Simulate, report and judge the committed rail; 0 if every check passes."""

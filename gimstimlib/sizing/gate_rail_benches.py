@@ -126,8 +126,9 @@ def rail_deck(corners, sizes=BRIDGE_SIZES):
                   f"let {tag}_vgate = v(vgate)",
                   f"let {tag}_bias = i(vrail_meter)",
                   f"let {tag}_capacitance = "
-                  + " + ".join(f"@m.xrail_capacitor{index}.msky130_fd_pr__{sizes.rail.capacitor.kind}[cgg]"
-                               for index in range(sizes.rail.capacitor_count)),
+                  + " + ".join([f"@m.xrail_capacitor{index}.msky130_fd_pr__{sizes.rail.capacitor.kind}[cgg]"
+                                for index in range(sizes.rail.capacitor_count)]
+                               + [f"@c.xrail_mim{index}.c1[capacitance]" for index in range(sizes.rail.mim.count)]),
                   f"let {tag}_top_drop = v(vdd5) - v(sink_drain)",
                   f"let {tag}_sink_top = v(sink_top)",
                   f"let {tag}_vth = {figures['vth']}",

@@ -18,12 +18,22 @@ class ShifterSizes:
 
 
 @dataclass(frozen=True)
+class MimCapacitor:
+    """A column of cap_mim_m3_1 units, each w by l um."""
+
+    w: float
+    l: float
+    count: int
+
+
+@dataclass(frozen=True)
 class GateRailSizes:
     """The bottom switches' gate rail vgate below vdd5.
 
     A diode-connected p-channel device from vdd5 carries the current of a chain
-    of long n-channel devices gated by vdd18, and a MOS capacitor holds vgate
-    to vss while a bottom switch's gate charges from it.
+    of long n-channel devices gated by vdd18, and a MOS capacitor with MIM
+    capacitors over it holds vgate to vss while a bottom switch's gate charges
+    from it.
     """
 
     diode: Transistor
@@ -31,6 +41,7 @@ class GateRailSizes:
     bias_count: int
     capacitor: Transistor
     capacitor_count: int
+    mim: MimCapacitor
 
 
 @dataclass(frozen=True)
@@ -64,5 +75,6 @@ BRIDGE_SIZES = BridgeSizes(
         bias_count=3,
         capacitor=Transistor("nfet_g5v0d10v5", 55.0, 8.0, 2),
         capacitor_count=2,
+        mim=MimCapacitor(30.0, 26.0, 3),
     ),
 )

@@ -127,6 +127,8 @@ def rail_devices(sizes=BRIDGE_SIZES, vgate="vgate", vss="0", prefix="xrail_", di
               for index in range(rail.bias_count)]
     lines += [f"{prefix}capacitor{index} {vss} {vgate} {vss} {vss} {netlists.device(rail.capacitor)}"
               for index in range(rail.capacitor_count)]
+    lines += [f"{prefix}mim{index} {vss} {vgate} sky130_fd_pr__cap_mim_m3_1 w={rail.mim.w:g} l={rail.mim.l:g}"
+              for index in range(rail.mim.count)]
     return lines
 
 
