@@ -166,7 +166,7 @@ Review of the channel assembly and the channel benches
      - The cascodes' impact-ionisation current lifts the full-scale current when the sink node tops out near 4 V
      - major
      - At sf, -40 C, vdd5 5.5 V the sink node reaches 4.02 V and the current rises by 0.88 % against the 1 % row, while the spread from 0.8 V to 2.5 V is 0.15 %.
-     - The bottom switches' output inverters run from a gate rail vgate, 0.95 V to 1.44 V below vdd5 over the corners, made in hbridge from a diode-connected pfet, a chain of three long nfets on vdd18 (141 nA to 563 nA) and a 1,760 um2 MOS capacitor. The bottom switch grew from 40 um to 60 um to keep its drop. gimstimlib/sizing/gate_rail.py sizes the rail and prints it at every corner.
+     - The bottom switches' output inverters run from a gate rail vgate, 0.95 V to 1.44 V below vdd5 over the corners, made in hbridge from a diode-connected pfet, a chain of three long nfets on vdd18 (141 nA to 563 nA), and a 1,760 um2 MOS capacitor under three 30 um by 26 um MIM capacitors, 9.8 pF in all at ff_hot_high. The bottom switch grew from 40 um to 60 um to keep its drop. gimstimlib/sizing/gate_rail.py sizes the rail and prints it at every corner.
      - The compliance bench on the extracted stim_channel at all 23 corners and the own row sink_top (at most 3.5 V). Before the rail, in the ``signoff run`` at 7ab9ea6, fs_droop was at most 0.904 % (sf_cold_split, sink node up to 4.03 V) and the charge mismatch at most 0.188 % (``signoff run`` at 6b24cf5). With the rail, in ``signoff sim`` runs at fb3aed5 on the extracted channel (the layout of the final commit), the sink node tops out at 3.093 V (ff_hot_high), fs_droop is at most 0.214 % (fs_hot_high), the charge mismatch at most 0.0019 % (fs_hot_low) and 0.0019 % over the 40 mismatch samples, and the bridge drop at most 40.77 mV (ss_hot_high). The fault gate_rail_shorted shorts vgate to vdd5 in the layout and the schematic, and must fail sink_top.
 
 Review of the design steps

@@ -35,7 +35,7 @@ def test_rail_devices_match_the_template():
     rendered = netlists.hbridge().splitlines()
     lines = rail_devices(vss="vss")
     rail = benches.BRIDGE_SIZES.rail
-    assert len(lines) == 1 + rail.bias_count + rail.capacitor_count
+    assert len(lines) == 1 + rail.bias_count + rail.capacitor_count + rail.mim.count
     for line in lines:
         assert line in rendered, line
 

@@ -174,7 +174,7 @@ def test_rail_devices_are_drawn_once(cell):
     names = sorted(line.split()[2] for line in calls if " xrail_" in line)
     print("\n".join(names))
     rail = BRIDGE_SIZES.rail
-    assert names == sorted(["xrail_diode"] + [f"xrail_bias{index}" for index in range(rail.bias_count)]
+    assert names == sorted(["xrail_diode", "xrail_mim"] + [f"xrail_bias{index}" for index in range(rail.bias_count)]
                            + [f"xrail_capacitor{index}" for index in range(rail.capacitor_count)])
 
 

@@ -200,8 +200,9 @@ The output inverters of the two bottom switches run from vgate, a rail 0.95 V to
 | rail diode (xrail_diode) | pfet_g5v0d10v5 | 1.0 | 4.0 | 1 | 1 |
 | rail bias chain (xrail_bias0 to xrail_bias2) | nfet_g5v0d10v5 | 0.42 | 20.0 | 1 | 3 in series |
 | rail capacitor (xrail_capacitor0 and xrail_capacitor1) | nfet_g5v0d10v5 | 55.0 | 8.0 | 2 | 2 side by side, gate on vgate, source, drain and body on vss |
+| rail MIM capacitor (xrail_mim0 to xrail_mim2) | cap_mim_m3_1 | 30.0 | 26.0 | | 3 in a column, bottom plate on vgate, top plate on vss |
 
-The capacitor fills the room that the channel leaves right of the bridge, between the bridge's body and the sink DAC's bias route (about 37 um by 60 um). It is split in two devices with a tap strip between them, so that no diffusion lies 15 um or more from a substrate tap (LU.2).
+The MOS capacitor fills the room that the channel leaves right of the bridge, between the bridge's body and the sink DAC's bias route (about 37 um by 60 um). It is split in two devices with a tap strip between them, so that no diffusion lies 15 um or more from a substrate tap (LU.2). The MIM column lies over the whole rail, devices and capacitor alike, and adds 4.7 pF in the same area.
 
 ### Steps
 
@@ -235,7 +236,7 @@ The limits are in targets.py. The drop limit leaves 8 mV of the 50 mV switch bud
 
 ### Results
 
-These figures come from `python -m gimstimlib.sizing --part rail --jobs 2` on the committed sizes, which took 14.6 s of ngspice CPU time. Every check passes except the sag, which exceeds 50 mV at every corner.
+These figures come from `python -m gimstimlib.sizing --part rail --jobs 3` on the committed sizes, which took 15.9 s of ngspice CPU time. Every check passes except the sag, which exceeds 50 mV at 8 of the 23 corners.
 
 | Figure | Value | Corner |
 |---|---|---|
@@ -243,38 +244,38 @@ These figures come from `python -m gimstimlib.sizing --part rail --jobs 2` on th
 | Largest drop, sink at 0.8 V | 30.1 mV | ss_hot_low |
 | Largest drop, bridge sink | 36.0 mV | ss_hot_high |
 | Largest bias current | 563 nA | ff_cold_high |
-| Largest sag | 106.9 mV | ff_hot_high |
+| Largest sag | 56.5 mV | ff_hot_high |
 | Rail drop | 0.947 V to 1.444 V | fs_hot_low to sf_cold_high |
 
-The capacitor gives 5.03 pF at ff_hot_high, read as the model's gate capacitance at the operating point. If the sag falls inversely with the capacitance, a 50 mV sag there needs about 10.7 pF, or 3760 um2 of gate. In trial runs with the capacitor's fingers widened (BRIDGE_SIZES unchanged), 3770 um2 gave 50.5 mV at ff_hot_high and 3940 um2 (11.2 pF) gave 48.4 mV. That is more than twice the room beside the bridge, so the sag stays above the plan's 50 mV and `make sizing` reports this check as failed. The sag lasts well under a microsecond at the start of a 160 us phase, and the bridge, charge and compliance benches on the extracted channel, which include the drawn capacitor, meet their rows.
+The rail holds 9.76 pF at ff_hot_high, the MOS capacitor's gate capacitance at the operating point and the MIM capacitors' model value. If the sag falls inversely with the capacitance, a 50 mV sag there needs about 11.0 pF. Three sizes were run. The MOS capacitor alone (1,760 um2, 5.03 pF) gave 106.9 mV. With the MIM column over it the sag is 56.5 mV, at no cost in area. In trial runs with a single wider MOS capacitor (BRIDGE_SIZES unchanged), 3,940 um2 (11.2 pF) gave 48.4 mV, which is more than twice the MOS area that fits beside the bridge. A second MIM layer (cap_mim_m3_2 on metal 4 and 5) over the first was looked at and not drawn, because its bottom plates' metal 5 strips lie between its top plate and every way back to vgate. So the sag stays above the plan's 50 mV and `make sizing` reports this check as failed. The sag lasts well under a microsecond at the start of a 160 us phase, and the bridge, charge and compliance benches on the extracted channel, which include the drawn capacitors, meet their rows.
 
 The same run at every corner. Bias is in nA, vth is the bottom switch's threshold at the sink-top operating point, and the bridge sink is in V.
 
 | Corner | vdd5 V | vgate V | Rail drop V | Bias nA | Sink top V | vth V | Drop, sink 0.8 V mV | Bridge sink V | Drop, bridge sink mV | Sag mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 3.818 | 1.182 | 274 | 2.482 | 1.237 | 20.5 | 1.371 | 26.6 | 83.6 |
-| tt_cold_low | 4.5 | 3.259 | 1.241 | 212 | 1.944 | 1.242 | 19.4 | 0.871 | 20.2 | 67.6 |
-| tt_cold_high | 5.5 | 4.159 | 1.341 | 471 | 2.765 | 1.334 | 15.0 | 1.871 | 23.4 | 94.2 |
-| tt_hot_low | 4.5 | 3.454 | 1.046 | 171 | 2.176 | 1.143 | 28.1 | 0.871 | 29.1 | 74.8 |
-| tt_hot_high | 5.5 | 4.365 | 1.135 | 330 | 3.006 | 1.238 | 21.8 | 1.871 | 33.2 | 100.9 |
-| ss_cold_low | 4.5 | 3.240 | 1.260 | 170 | 1.869 | 1.290 | 20.8 | 0.871 | 21.7 | 63.8 |
-| ss_cold_high | 5.5 | 4.143 | 1.357 | 387 | 2.688 | 1.387 | 15.7 | 1.871 | 25.5 | 89.8 |
-| ss_hot_low | 4.5 | 3.433 | 1.067 | 141 | 2.097 | 1.192 | 30.1 | 0.871 | 31.2 | 71.1 |
-| ss_hot_high | 5.5 | 4.348 | 1.152 | 278 | 2.924 | 1.291 | 22.9 | 1.871 | 36.0 | 95.6 |
-| ff_cold_low | 4.5 | 3.280 | 1.220 | 260 | 2.023 | 1.192 | 18.3 | 0.871 | 18.9 | 71.7 |
-| ff_cold_high | 5.5 | 4.176 | 1.324 | 563 | 2.845 | 1.278 | 14.4 | 1.871 | 21.5 | 99.2 |
-| ff_hot_low | 4.5 | 3.475 | 1.025 | 204 | 2.258 | 1.092 | 26.2 | 0.871 | 27.1 | 78.7 |
-| ff_hot_high | 5.5 | 4.385 | 1.115 | 388 | 3.091 | 1.183 | 20.7 | 1.871 | 30.6 | 106.9 |
-| sf_cold_low | 4.5 | 3.158 | 1.342 | 257 | 1.951 | 1.135 | 19.1 | 0.871 | 19.9 | 63.0 |
-| sf_cold_high | 5.5 | 4.056 | 1.444 | 539 | 2.770 | 1.226 | 14.8 | 1.871 | 23.0 | 89.0 |
-| sf_hot_low | 4.5 | 3.354 | 1.146 | 201 | 2.185 | 1.036 | 27.5 | 0.871 | 28.5 | 71.4 |
-| sf_hot_high | 5.5 | 4.265 | 1.235 | 372 | 3.015 | 1.131 | 21.4 | 1.871 | 32.4 | 95.7 |
-| fs_cold_low | 4.5 | 3.360 | 1.140 | 172 | 1.937 | 1.349 | 19.8 | 0.871 | 20.6 | 72.3 |
-| fs_cold_high | 5.5 | 4.261 | 1.239 | 409 | 2.758 | 1.441 | 15.3 | 1.871 | 23.8 | 98.5 |
-| fs_hot_low | 4.5 | 3.553 | 0.947 | 144 | 2.166 | 1.250 | 28.7 | 0.871 | 29.7 | 77.0 |
-| fs_hot_high | 5.5 | 4.465 | 1.035 | 291 | 2.997 | 1.345 | 22.2 | 1.871 | 34.0 | 105.6 |
-| sf_cold_split | 5.5 | 4.158 | 1.342 | 258 | 2.861 | 1.236 | 14.5 | 1.871 | 21.6 | 92.7 |
-| fs_cold_split | 5.5 | 4.359 | 1.141 | 173 | 2.846 | 1.450 | 15.0 | 1.871 | 22.5 | 102.6 |
+| tt | 5 | 3.818 | 1.182 | 274 | 2.482 | 1.237 | 20.5 | 1.371 | 26.6 | 44.1 |
+| tt_cold_low | 4.5 | 3.259 | 1.241 | 212 | 1.944 | 1.242 | 19.4 | 0.871 | 20.2 | 35.7 |
+| tt_cold_high | 5.5 | 4.159 | 1.341 | 471 | 2.765 | 1.334 | 15.0 | 1.871 | 23.4 | 49.7 |
+| tt_hot_low | 4.5 | 3.454 | 1.046 | 171 | 2.176 | 1.143 | 28.1 | 0.871 | 29.1 | 39.4 |
+| tt_hot_high | 5.5 | 4.365 | 1.135 | 330 | 3.006 | 1.238 | 21.8 | 1.871 | 33.2 | 53.2 |
+| ss_cold_low | 4.5 | 3.240 | 1.260 | 170 | 1.869 | 1.290 | 20.8 | 0.871 | 21.7 | 33.6 |
+| ss_cold_high | 5.5 | 4.143 | 1.357 | 387 | 2.688 | 1.387 | 15.7 | 1.871 | 25.5 | 47.4 |
+| ss_hot_low | 4.5 | 3.433 | 1.067 | 141 | 2.097 | 1.192 | 30.1 | 0.871 | 31.2 | 37.4 |
+| ss_hot_high | 5.5 | 4.348 | 1.152 | 278 | 2.924 | 1.291 | 22.9 | 1.871 | 36.0 | 50.4 |
+| ff_cold_low | 4.5 | 3.280 | 1.220 | 260 | 2.023 | 1.192 | 18.3 | 0.871 | 18.9 | 37.8 |
+| ff_cold_high | 5.5 | 4.176 | 1.324 | 563 | 2.845 | 1.278 | 14.4 | 1.871 | 21.5 | 52.4 |
+| ff_hot_low | 4.5 | 3.475 | 1.025 | 204 | 2.258 | 1.092 | 26.2 | 0.871 | 27.1 | 41.5 |
+| ff_hot_high | 5.5 | 4.385 | 1.115 | 388 | 3.091 | 1.183 | 20.7 | 1.871 | 30.6 | 56.5 |
+| sf_cold_low | 4.5 | 3.158 | 1.342 | 257 | 1.951 | 1.135 | 19.1 | 0.871 | 19.9 | 33.2 |
+| sf_cold_high | 5.5 | 4.056 | 1.444 | 539 | 2.770 | 1.226 | 14.8 | 1.871 | 23.0 | 47.0 |
+| sf_hot_low | 4.5 | 3.354 | 1.146 | 201 | 2.185 | 1.036 | 27.5 | 0.871 | 28.5 | 37.6 |
+| sf_hot_high | 5.5 | 4.265 | 1.235 | 372 | 3.015 | 1.131 | 21.4 | 1.871 | 32.4 | 50.4 |
+| fs_cold_low | 4.5 | 3.360 | 1.140 | 172 | 1.937 | 1.349 | 19.8 | 0.871 | 20.6 | 38.1 |
+| fs_cold_high | 5.5 | 4.261 | 1.239 | 409 | 2.758 | 1.441 | 15.3 | 1.871 | 23.8 | 52.0 |
+| fs_hot_low | 4.5 | 3.553 | 0.947 | 144 | 2.166 | 1.250 | 28.7 | 0.871 | 29.7 | 40.5 |
+| fs_hot_high | 5.5 | 4.465 | 1.035 | 291 | 2.997 | 1.345 | 22.2 | 1.871 | 34.0 | 55.7 |
+| sf_cold_split | 5.5 | 4.158 | 1.342 | 258 | 2.861 | 1.236 | 14.5 | 1.871 | 21.6 | 49.0 |
+| fs_cold_split | 5.5 | 4.359 | 1.141 | 173 | 2.846 | 1.450 | 15.0 | 1.871 | 22.5 | 54.2 |
 
 tests/test_gate_rail.py compares the sink top at tt with vgate less the switch's threshold and its Vdsat, both read from the model at the sink-top operating point. Its run gave 2.482 V against 2.450 V (vgate 3.818 V, vth 1.237 V, Vdsat 0.130 V). The square-law overdrive 2 Id / gm reads 0.212 V there and overstates the overdrive, because the switch is near moderate inversion.
 
