@@ -21,7 +21,7 @@ Findings of the design review
      - major
      - A 100 mV step with a 10 ns edge on vdd5 at full scale moves the unfiltered current by 1.2 LSB to 1.9 LSB, while the averaged figure reads 0.03 LSB.
      - The row figure is the unfiltered deviation, with 10 ns edges on vdd18 and 100 ns edges on vdd5. The 10 ns vdd5 case is printed as step_fast_lsb.
-     - The supply bench (benches/supply.sp) on the extracted stim_channel, with gimstimlib/checks/supply_figures.py as its post script. In the ``signoff run`` at 9881d3e step_dev_lsb is at most 0.289 LSB (ff_hot_high, vdd18 down step), the vdd5 steps with 100 ns edges at most 0.204 LSB (fs_cold_high), and step_fast_lsb at most 0.469 LSB (fs_cold_low). tests/test_supply_figures.py reads an injected 8 uA step as 1 LSB. tests/test_supply.py compares the tt figures with C dV/dt: the vdd18 steps read 0.94 to 0.95 of the code switches' gate charge (205 fF from an operating point), and the fast vdd5 steps 1.43 times the sink node's own capacitance (227 fF from the extracted netlist). The 100 ns vdd5 steps read 5.3 times that estimate, a listed miss, because most of their current comes through the bias (finding 17).
+     - The supply bench (benches/supply.sp) on the extracted stim_channel, with gimstimlib/checks/supply_figures.py as its post script. In the ``signoff run`` at 9881d3e step_dev_lsb is at most 0.289 LSB (ff_hot_high, vdd18 down step), the vdd5 steps with 100 ns edges at most 0.204 LSB (fs_cold_high), and step_fast_lsb at most 0.469 LSB (fs_cold_low). With the bottom switches' gate rail (row 16), whose closed bottom switch holds the sink node against a vdd5 step, the ``signoff run`` at d0321a8 reads step_dev_lsb at most 0.301 LSB (ff_hot_high, vdd18 down step), the 100 ns vdd5 steps at most 0.070 LSB (ff_cold_high) and step_fast_lsb at most 0.279 LSB (ff_hot_low). tests/test_supply_figures.py reads an injected 8 uA step as 1 LSB. tests/test_supply.py compares the tt figures with C dV/dt: the vdd18 steps read 0.94 to 0.95 of the code switches' gate charge (205 fF from an operating point), and the fast vdd5 steps 1.21 and 1.45 times e1's own capacitance to still nets (60 fF from the extracted netlist and the kit's junction and overlap parameters), because the closed bottom switch now holds the sink node. The 100 ns vdd5 steps read about 5 times that estimate, a listed miss, because most of their current comes through the bias (finding 17).
    * - 2
      - Ripple figure read zero by construction
      - major
@@ -167,7 +167,7 @@ Review of the channel assembly and the channel benches
      - major
      - At sf, -40 C, vdd5 5.5 V the sink node reaches 4.02 V and the current rises by 0.88 % against the 1 % row, while the spread from 0.8 V to 2.5 V is 0.15 %.
      - The bottom switches' output inverters run from a gate rail vgate, 0.95 V to 1.44 V below vdd5 over the corners, made in hbridge from a diode-connected pfet, a chain of three long nfets on vdd18 (141 nA to 563 nA), and a 1,760 um2 MOS capacitor under three 30 um by 26 um MIM capacitors, 9.8 pF in all at ff_hot_high. The bottom switch grew from 40 um to 60 um to keep its drop. gimstimlib/sizing/gate_rail.py sizes the rail and prints it at every corner.
-     - The compliance bench on the extracted stim_channel at all 23 corners and the own row sink_top (at most 3.5 V). Before the rail, in the ``signoff run`` at 7ab9ea6, fs_droop was at most 0.904 % (sf_cold_split, sink node up to 4.03 V) and the charge mismatch at most 0.188 % (``signoff run`` at 6b24cf5). With the rail, in ``signoff sim`` runs at fb3aed5 on the extracted channel (the layout of the final commit), the sink node tops out at 3.093 V (ff_hot_high), fs_droop is at most 0.214 % (fs_hot_high), the charge mismatch at most 0.0019 % (fs_hot_low) and 0.0019 % over the 40 mismatch samples, and the bridge drop at most 40.77 mV (ss_hot_high). The fault gate_rail_shorted shorts vgate to vdd5 in the layout and the schematic, and must fail sink_top.
+     - The compliance bench on the extracted stim_channel at all 23 corners and the own row sink_top (at most 3.5 V). Before the rail, in the ``signoff run`` at 7ab9ea6, fs_droop was at most 0.904 % (sf_cold_split, sink node up to 4.03 V) and the charge mismatch at most 0.188 % (``signoff run`` at 6b24cf5). With the rail, in the ``signoff run`` at d0321a8 on the extracted channel, the sink node tops out at 3.093 V (ff_hot_high), fs_droop is at most 0.214 % and droop_25_pct at most 0.183 % (both fs_hot_high), the charge mismatch at most 0.0020 % (fs_hot_low) and 0.00004 % to 0.0014 % over the 40 mismatch samples, the bridge drop at most 40.67 mV (ss_hot_high) and the quiescent current at most 13.35 uA (ff_cold_high, 0.56 uA more than before for the rail's bias). The fault gate_rail_shorted shorts vgate to vdd5 in the layout and the schematic, and must fail sink_top, which read 4.08 V at ff_hot_high with it in a copy of the tree.
 
 Review of the design steps
 --------------------------
@@ -187,7 +187,7 @@ Review of the design steps
      - minor
      - A 1/4 um pfet diode at 300 nA drops 1.233 V at ff, -40 C and 1.073 V at ff, 85 C. With 504 uA, vdd5 at 5.5 V and a 60 um bottom switch the sink tops out at 2.94 V and 3.14 V, so a rail sized to 3.1 V at ff_cold_high puts ff_hot_high near 3.3 V.
      - The rail is sized against ff_hot_high for the sink top and ss_hot_low for the drop. The bias chain's current follows vdd18 and the process, which deepens the drop at ff and eases it at ss.
-     - The rail table of ``python -m gimstimlib.sizing --part rail`` (sink top 3.091 V at ff_hot_high on the schematic, 2.845 V at ff_cold_high) and the compliance bench's sink_top_v on the extracted channel, 3.093 V at ff_hot_high in the ``signoff sim`` run at fb3aed5, against the own row sink_top at 3.5 V.
+     - The rail table of ``python -m gimstimlib.sizing --part rail`` (sink top 3.091 V at ff_hot_high on the schematic, 2.845 V at ff_cold_high) and the compliance bench's sink_top_v on the extracted channel, 3.093 V at ff_hot_high in the ``signoff run`` at d0321a8, against the own row sink_top at 3.5 V.
 
 Findings of the channel benches
 -------------------------------

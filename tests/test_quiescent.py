@@ -18,9 +18,11 @@ WINDOWS = ["idle", "cathodic", "interphase", "anodic"]
 
 # Plan, Quiescent current: the reference counted once at 8 uA. The bias
 # stack reads 4.06 uA at tt, 27 C, nominal rails in the sizing study's
-# corner table (make sizing, bias uA column).
+# corner table (make sizing, bias uA column), and the bridge's gate rail
+# 0.274 uA in the gate rail's table (bias nA column).
 REFERENCE_UA = 8.0
 BIAS_STACK_UA = 4.06
+RAIL_BIAS_UA = 0.274
 FULL_SCALE_UA = 63 * 8.0
 
 # Half a unit of the fifth significant digit that signoff prints, on each
@@ -58,10 +60,11 @@ def test_reference_counted_once(figures):
     assert figures["iq_ref_ua"] == pytest.approx(REFERENCE_UA, abs=0.01)
 
 
-def test_vdd5_branch_is_the_bias_stack(figures):
-    # Counted twice reads 8.1 uA, the electrode current left in reads 0.5 mA
-    print(f"vdd5 branch {figures['iq_vdd5_ua']:g} uA against the bias stack's {BIAS_STACK_UA:g} uA")
-    assert figures["iq_vdd5_ua"] == pytest.approx(BIAS_STACK_UA, abs=0.2)
+def test_vdd5_branch_is_the_bias_stack_and_the_gate_rail(figures):
+    # Counted twice reads 8.7 uA, the electrode current left in reads 0.5 mA
+    expected = BIAS_STACK_UA + RAIL_BIAS_UA
+    print(f"vdd5 branch {figures['iq_vdd5_ua']:g} uA against the bias stack's and the gate rail's {expected:g} uA")
+    assert figures["iq_vdd5_ua"] == pytest.approx(expected, abs=0.2)
 
 
 def test_vdd18_branch_is_static(figures):
@@ -74,8 +77,9 @@ def test_vdd18_branch_is_static(figures):
 def test_window_is_the_hand_sum(figures, window):
     # An electrode current counted with its sign reads about 1 mA in one phase
     total = figures[f"iq_{window}_ua"]
-    print(f"{window} window {total:g} uA against {REFERENCE_UA + BIAS_STACK_UA:g} uA")
-    assert total == pytest.approx(REFERENCE_UA + BIAS_STACK_UA, abs=0.3)
+    expected = REFERENCE_UA + BIAS_STACK_UA + RAIL_BIAS_UA
+    print(f"{window} window {total:g} uA against {expected:g} uA")
+    assert total == pytest.approx(expected, abs=0.3)
 
 
 @pytest.mark.parametrize("phase", ["cathodic", "anodic"])

@@ -22,16 +22,16 @@ FAST_EDGE = 10e-9
 SLOW_EDGE = 100e-9
 
 # Node voltages in the phase at tt: the code switches sit near 0.33 V under
-# 1.8 V gates, the sink node near 3.0 V (5 V less 1.86 V across 3.7 kOhm and
-# the top switch)
+# 1.8 V gates, and e1 near 2.9 V (5 V less 1.86 V across 3.7 kOhm, the top
+# switch and the load capacitor's charge by the fast steps)
 SWITCH_NODE = 0.33
-SINK_NODE = 3.0
+E1_NODE = 2.9
 
-# Nets that a vdd5 step moves with the sink node: the electrodes, the rail, the
-# gates of the closed bottom switch and the open top switch on e1, which sit at
-# vdd5, and the DAC's p-channel gate, which follows it
-MOVING = {"sink", "e1", "e2", "vdd5", "xbridge_gate_bot_e1", "xbridge_gate_top_e1", "xdac_pgate"}
-
+# Nets that a vdd5 step moves with e1: the other electrode, the rail, the open
+# top switch's gate on e1, which sits at vdd5, and the DAC's p-channel gate,
+# which follows it. The closed bottom switch's gate sits on the gate rail,
+# which a 10 ns edge leaves still, so the switch holds the sink node too.
+MOVING = {"e1", "e2", "vdd5", "xbridge_gate_top_e1", "xdac_pgate"}
 
 
 @pytest.fixture(scope="module")
@@ -55,9 +55,9 @@ def lsb(bench):
 
 
 @pytest.fixture(scope="module")
-def sink(bench):
+def electrode(bench):
     _, folder = bench
-    return sink_capacitance(folder)
+    return electrode_capacitance(folder)
 
 
 def model_parameters(names):
@@ -79,32 +79,31 @@ def channel_netlist(folder):
     return match.group(0).splitlines()
 
 
-def sink_capacitance(folder):
-    """Capacitance from the sink node and e1 to nets that a vdd5 step leaves still, in F.
+def electrode_capacitance(folder):
+    """Capacitance from e1 to nets that a fast vdd5 step leaves still, in F.
 
-    Wiring from the extracted netlist, the n+ junctions on those nets at the
-    sink node's voltage, and the gate overlap of nfets whose gates stay still.
+    Wiring from the extracted netlist, the n+ junctions on e1 at its voltage,
+    and the gate overlap of nfets on e1 whose gates stay still.
     """
     kit = model_parameters(["cjs", "cjsws", "mjs", "mjsws", "pbs", "pbsws", "cgdo"])
-    bottom = kit["cjs"] * (1 + SINK_NODE / kit["pbs"]) ** -kit["mjs"]
-    side = kit["cjsws"] * (1 + SINK_NODE / kit["pbsws"]) ** -kit["mjsws"]
+    bottom = kit["cjs"] * (1 + E1_NODE / kit["pbs"]) ** -kit["mjs"]
+    side = kit["cjsws"] * (1 + E1_NODE / kit["pbsws"]) ** -kit["mjsws"]
     wiring = junction = overlap = 0.0
     for line in channel_netlist(folder):
         fields = line.split()
         if line.startswith("C"):
             a, b, value = fields[1], fields[2], float(fields[3])
-            if (a in ("sink", "e1")) != (b in ("sink", "e1")) and not {a, b} & (MOVING - {"sink", "e1"}):
+            if (a == "e1") != (b == "e1") and not {a, b} & (MOVING - {"e1"}):
                 wiring += value
         elif line.startswith("X") and fields[5].endswith("nfet_g5v0d10v5"):
             drain, gate, source = fields[1:4]
             sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
             for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                if net in ("sink", "e1"):
+                if net == "e1":
                     junction += float(sizes[area]) * 1e-12 * bottom + float(sizes[perimeter]) * 1e-6 * side
                     if gate not in MOVING:
                         overlap += float(sizes["w"]) * 1e-6 * kit["cgdo"]
-    print(f"sink node and e1: wiring {wiring * 1e15:.1f} fF, junctions {junction * 1e15:.1f} fF, "
-          f"overlap {overlap * 1e15:.1f} fF")
+    print(f"e1: wiring {wiring * 1e15:.1f} fF, junctions {junction * 1e15:.1f} fF, overlap {overlap * 1e15:.1f} fF")
     return wiring + junction + overlap
 
 
@@ -145,22 +144,24 @@ def test_vdd18_step_is_the_code_switches_gate_charge(bench, lsb):
         assert compare(f"vdd18 {direction}", figures[f"step_vdd18_{direction}_lsb"], estimate, 0.7, 1.4)
 
 
-def test_fast_vdd5_step_is_the_sink_node_capacitance(bench, lsb, sink):
-    # The estimate is the sink node's own C dV/dt, to which the bias path adds
-    # about 1 uA (see the slow edge below), so the bench must read more, but
-    # less than twice as much
+def test_fast_vdd5_step_is_the_electrode_capacitance(bench, lsb, electrode):
+    # The closed bottom switch works as a cascode with its gate on the gate
+    # rail, so the sink node follows e1 by under a tenth (7 mV of 98 mV at tt in
+    # a probe of the run) and the meter reads e1's own C dV/dt. The sink node's
+    # share (a tenth of its 214 fF is 35 % of e1's 60 fF) and the bias path add
+    # to it, so the bench must read more, but not 1.6 times as much.
     figures, _ = bench
-    estimate = sink * STEP / FAST_EDGE / lsb
+    estimate = electrode * STEP / FAST_EDGE / lsb
     for direction in ("up", "down"):
-        assert compare(f"fast vdd5 {direction}", figures[f"fast_vdd5_{direction}_lsb"], estimate, 1.0, 1.9)
+        assert compare(f"fast vdd5 {direction}", figures[f"fast_vdd5_{direction}_lsb"], estimate, 1.0, 1.6)
 
 
-@pytest.mark.xfail(reason="at 100 ns edges most of the deviation comes through the bias, not the sink node: "
-                          "vcasc rises 2 mV and the mirror gate 0.2 mV at tt, and the sink node's C dV/dt "
+@pytest.mark.xfail(reason="at 100 ns edges most of the deviation comes through the bias, not e1: the mirror gate "
+                          "rises 0.06 mV at tt, about 0.3 uA through the mirror's 5.9 mS, and e1's C dV/dt "
                           "is a fifth of the simulated figure", strict=True)
-def test_slow_vdd5_step_is_the_sink_node_capacitance(bench, lsb, sink):
+def test_slow_vdd5_step_is_the_electrode_capacitance(bench, lsb, electrode):
     figures, _ = bench
-    estimate = sink * STEP / SLOW_EDGE / lsb
+    estimate = electrode * STEP / SLOW_EDGE / lsb
     for direction in ("up", "down"):
         assert compare(f"vdd5 {direction}", figures[f"step_vdd5_{direction}_lsb"], estimate, 0.7, 1.4)
 
