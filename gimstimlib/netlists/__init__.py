@@ -58,9 +58,9 @@ def render(template, **context):
 
 
 def sink_dac(sizes=SIZES):
-    branches = [Branch(str(bit), f"code{bit}", "sink", sizes.switch_of(bit), sizes.cascode_of(bit))
+    branches = [Branch(str(bit), f"gate{bit}", "sink", sizes.switch_of(bit), sizes.cascode_of(bit))
                 for bit in range(sizes.bits)]
-    branches.append(Branch("ref", "vdd18", "iref", sizes.switch, sizes.cascode))
+    branches.append(Branch("ref", "vq18", "iref", sizes.switch, sizes.cascode))
     return render("sink_dac.spice.j2", sizes=sizes, units=array_units(sizes, "iref"),
                   branches=branches)
 

@@ -36,6 +36,10 @@ class SinkDacSizes:
     leg: Transistor
     pmos: Transistor
     decap: Transistor
+    buffer_n: Transistor
+    buffer_p: Transistor
+    quiet_filter: Transistor
+    quiet_capacitor: Transistor
     array_rows: int = 8
     array_cols: int = 8
     cascode_finger_max: float = 8.0
@@ -82,4 +86,11 @@ SIZES = SinkDacSizes(
     # disturbance then reached the mirror gate through the cascodes and the
     # array, and the electrode current moved 0.99 LSB at ff, -40 C.
     decap=Transistor("nfet_g5v0d10v5", 70.0, 8.0, 3),
+    # The code bits are buffered again on vq18, which a long pfet filters from
+    # vdd18 into a MOS capacitor, so that a step on the digital core's rail
+    # reaches the switch gates only as a slow ramp
+    buffer_n=Transistor("nfet_01v8", 1.0, 0.5),
+    buffer_p=Transistor("pfet_01v8", 2.0, 0.5),
+    quiet_filter=Transistor("pfet_01v8", 0.42, 20.0),
+    quiet_capacitor=Transistor("nfet_01v8", 20.0, 8.0, 4),
 )
