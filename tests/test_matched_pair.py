@@ -89,13 +89,13 @@ def test_single_finger_devices_fail_the_default_pattern():
         draw(transistor=Transistor("pfet_g5v0d10v5", 2.0, 4.0))
 
 
-def test_gate_groups_join_neighbours_but_not_code_bits():
+def test_gate_groups_join_neighbours_but_not_code_switch_gates():
     device = SIZES.unit
     pad = Rect(0.0, 0.0, 1.0, 0.2)
     shape = Shape(1.0, 1.0, [pad], [])
-    slots = [Slot("x1", device, "s", "d", "code0", "switch"), Slot("x2", device, "s", "d", "code1", "switch"),
+    slots = [Slot("x1", device, "s", "d", "gate0", "switch"), Slot("x2", device, "s", "d", "gate1", "switch"),
              Slot("x3", device, "s", "d", "iref", "bias"), Slot("x4", device, "s", "d", "iref", "bias"),
              Slot("x5", device, "s", "d", "vcasc", "bias")]
     groups = gate_groups([(slot, shape) for slot in slots])
     print(f"groups {[(net, len(pads)) for net, pads in groups]}")
-    assert [(net, len(pads)) for net, pads in groups] == [("code0", 1), ("code1", 1), ("iref", 2), ("vcasc", 1)]
+    assert [(net, len(pads)) for net, pads in groups] == [("gate0", 1), ("gate1", 1), ("iref", 2), ("vcasc", 1)]

@@ -23,15 +23,15 @@ LEFT_EDGE = ("vdd5", "vss", "e1", "e2")
 
 def dac_stand_in():
     """The sink DAC's outline, pins and landings where the drawn cell has them."""
-    top = 163.75
+    top = 174.08
     pins = {f"code{bit}": ("metal2", Rect(x - 0.3, top - 0.6, x + 0.3, top))
-            for bit, x in enumerate((0.44, 2.12, 3.8, 5.775, 8.635, 13.265))}
-    pins["vdd18"] = ("metal2", Rect(17.55, top - 0.6, 18.15, top))
+            for bit, x in enumerate((-8.28, -5.4, -2.52, 0.36, 3.24, 6.12))}
+    pins["vdd18"] = ("metal2", Rect(18.29, top - 0.6, 18.89, top))
     pins["sink"] = ("metal3", Rect(76.03, top - 0.6, 76.63, top))
     pins["vdd5"] = ("metal3", Rect(77.23, top - 0.6, 77.83, top))
     pins["iref"] = ("metal2", Rect(133.64, top - 0.6, 134.04, top))
     pins["vss"] = ("metal3", Rect(-12.3, top - 0.6, -10.3, top))
-    points = {"sink_riser": ("metal3", Rect(76.03, 146.59, 76.63, top)),
+    points = {"sink_riser": ("metal3", Rect(76.03, 146.78, 76.63, top)),
               "vss_column": ("metal3", Rect(-12.3, 100.0, -10.3, top))}
     return Cell(Tcl("sink_dac"), Rect(-14.485, -1.685, 136.265, top), pins, points)
 
@@ -114,16 +114,16 @@ def without_rail(bridge):  # noqa: F811
 
 
 def test_tracks_just_wide_enough_pass(bridge, monkeypatch):  # noqa: F811
-    # 3.0 um tracks give 4.85 ohm
-    monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 3.0)
+    # 2.8 um tracks give 4.98 ohm
+    monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 2.8)
     _, pieces = channel.stim_channel(dac_stand_in(), without_rail(bridge))
-    print(f"3.0 um tracks: {channel.path_ohms(pieces):.3f} ohm")
+    print(f"2.8 um tracks: {channel.path_ohms(pieces):.3f} ohm")
     assert channel.path_ohms(pieces) <= channel.WIRING_BUDGET
 
 
 def test_narrow_tracks_fail_the_budget(bridge, monkeypatch):  # noqa: F811
-    # 2.8 um tracks give 5.09 ohm
-    monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 2.8)
+    # 2.75 um tracks give 5.07 ohm
+    monkeypatch.setattr(channel, "ELECTRODE_WIDTH", 2.75)
     with pytest.raises(ValueError, match="over 5 ohm"):
         channel.stim_channel(dac_stand_in(), without_rail(bridge))
 

@@ -92,5 +92,7 @@ SIZES = SinkDacSizes(
     buffer_n=Transistor("nfet_01v8", 1.0, 0.5),
     buffer_p=Transistor("pfet_01v8", 2.0, 0.5),
     quiet_filter=Transistor("pfet_01v8", 0.42, 20.0),
-    quiet_capacitor=Transistor("nfet_01v8", 20.0, 8.0, 4),
+    # 999 um2 of gate, as long as the room right of the filter allows under
+    # the sink DAC's top edge
+    quiet_capacitor=Transistor("nfet_01v8", 9.25, 13.5, 8),
 )
