@@ -16,6 +16,7 @@ from gimstimlib.checks.table import DataError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "supply"
 LIMITS = ROOT / "signoff" / "stim_channel.limits.toml"
+OWN = ROOT / "signoff" / "stim_channel.toml"
 
 BAD_FILES = ["absent.txt", "empty.txt", "wrong_header.txt", "short_row.txt", "garbled.txt", "nan.txt",
              "time_back.txt", "truncated.txt"]
@@ -25,6 +26,13 @@ def step_limit():
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     row = next(row for row in rows if row["name"] == "supply_step")
     assert row["figure"] == "supply.step_dev_lsb"
+    return row["max"]
+
+
+def vdd18_row_limit():
+    rows = tomllib.loads(OWN.read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "supply_step_vdd18")
+    assert row["figure"] == "supply.step_vdd18_lsb"
     return row["max"]
 
 
@@ -72,7 +80,8 @@ def test_each_edge_is_found_and_classed():
     assert figures == pytest.approx({"step_vdd18_up_lsb": 0.20, "step_vdd18_down_lsb": 0.15,
                                      "step_vdd5_up_lsb": 0.10, "step_vdd5_down_lsb": 0.08,
                                      "fast_vdd5_up_lsb": 0.40, "fast_vdd5_down_lsb": 0.35,
-                                     "step_dev_lsb": 0.20, "step_fast_lsb": 0.40}, abs=1e-6)
+                                     "step_dev_lsb": 0.20, "step_fast_lsb": 0.40,
+                                     "step_vdd18_lsb": 0.20}, abs=1e-6)
     _, edges = supply.step_edges(supply.read_waveform(CASES / "steps_base.txt"))
     assert [round(edge.duration * 1e9, 3) for edge in edges] == [10, 10, 100, 100, 10, 10]
     assert [round(edge.change * 1e3, 3) for edge in edges] == [100, -100, 100, -100, 100, -100]
@@ -92,6 +101,15 @@ def test_just_inside_and_just_past_the_step_row():
     assert step_figures("steps_past_limit.txt")["step_dev_lsb"] > limit
 
 
+def test_just_inside_and_just_past_the_vdd18_row():
+    limit = vdd18_row_limit()
+    inside = step_figures("steps_vdd18_inside_row.txt")
+    past = step_figures("steps_vdd18_past_row.txt")
+    print(f"vdd18 row {limit} LSB: inside {inside['step_vdd18_lsb']:.6f}, past {past['step_vdd18_lsb']:.6f}")
+    assert inside["step_vdd18_lsb"] == pytest.approx(0.0499, abs=1e-6) and inside["step_vdd18_lsb"] < limit
+    assert past["step_vdd18_lsb"] == pytest.approx(0.0501, abs=1e-6) and past["step_vdd18_lsb"] > limit
+
+
 @pytest.mark.parametrize("case, worse", [
     ("steps_up_worse.txt", ["step_vdd18_up_lsb", "step_vdd5_up_lsb"]),
     ("steps_down_worse.txt", ["step_vdd18_down_lsb", "step_vdd5_down_lsb"]),
@@ -101,6 +119,8 @@ def test_just_inside_and_just_past_the_step_row():
 def test_the_worse_step_sets_the_figure(case, worse):
     figures = step_figures(case)
     assert figures["step_dev_lsb"] == pytest.approx(0.30, abs=1e-6)
+    vdd18 = 0.30 if any(name.startswith("step_vdd18_") for name in worse) else 0.20
+    assert figures["step_vdd18_lsb"] == pytest.approx(vdd18, abs=1e-6)
     for name in worse:
         assert figures[name] == pytest.approx(0.30, abs=1e-6)
     others = ["step_vdd18_up_lsb", "step_vdd18_down_lsb", "step_vdd5_up_lsb", "step_vdd5_down_lsb"]
@@ -267,7 +287,7 @@ def test_steps_command_prints_the_figures(capsys):
     status, figures, _ = run_main(capsys, "steps", "--data", str(CASES / "steps_base.txt"))
     assert status == 0
     assert list(figures) == [*(f"{kind}_lsb" for kind in supply.STEP_KINDS), "step_dev_lsb", "step_fast_lsb",
-                             "full_scale_ua"]
+                             "step_vdd18_lsb", "full_scale_ua"]
     assert figures["step_dev_lsb"] == 0.2
     assert figures["full_scale_ua"] == 504.0
 

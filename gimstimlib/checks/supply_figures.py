@@ -137,7 +137,7 @@ def step_edges(waveform):
 
 
 def step_figures(edges):
-    """The largest deviation of each kind of edge, and the two row figures."""
+    """The largest deviation of each kind of edge, the two row figures and the largest vdd18 step."""
     worst = {}
     for edge in edges:
         worst[edge.kind] = max(worst.get(edge.kind, 0.0), abs(edge.deviation))
@@ -147,6 +147,7 @@ def step_figures(edges):
     figures = {f"{kind}_lsb": worst[kind] for kind in STEP_KINDS}
     figures["step_dev_lsb"] = max(worst[kind] for kind in STEP_KINDS if kind.startswith("step_"))
     figures["step_fast_lsb"] = max(worst[kind] for kind in STEP_KINDS if kind.startswith("fast_"))
+    figures["step_vdd18_lsb"] = max(worst[kind] for kind in STEP_KINDS if kind.startswith("step_vdd18_"))
     return figures
 
 

@@ -173,6 +173,11 @@ def main(folder=HERE):
     write(folder, "steps_inside_limit.txt", steps({**base, "step_vdd5_down": -0.499}))
     write(folder, "steps_past_limit.txt", steps({**base, "step_vdd5_down": -0.501}))
 
+    # vdd18 spikes of 0.0499 LSB and 0.0501 LSB, either side of the own row on the vdd18 steps
+    quiet = {**base, "step_vdd18_up": 0.03, "step_vdd18_down": -0.02}
+    write(folder, "steps_vdd18_inside_row.txt", steps({**quiet, "step_vdd18_down": -0.0499}))
+    write(folder, "steps_vdd18_past_row.txt", steps({**quiet, "step_vdd18_up": 0.0501}))
+
     # Unequal deviations in both orders
     write(folder, "steps_up_worse.txt", steps({**base, "step_vdd18_up": 0.30, "step_vdd18_down": -0.20,
                                                "step_vdd5_up": 0.30, "step_vdd5_down": -0.20}))

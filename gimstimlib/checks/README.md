@@ -149,6 +149,7 @@ The full-scale current is the electrode current at the start of the first edge. 
 | fast_vdd5_up_lsb, fast_vdd5_down_lsb | The same over the vdd5 edges shorter than 50 ns |
 | step_dev_lsb | The largest of the four vdd18 and vdd5 figures. The supply_step row holds it at 0.5 LSB |
 | step_fast_lsb | The larger of the two fast figures, printed and not judged |
+| step_vdd18_lsb | The larger of the two vdd18 figures. The own row supply_step_vdd18 holds it at 0.05 LSB |
 | full_scale_ua | The full-scale current in uA |
 
 Before the figures the script prints one line for each edge with its rail, direction, start time, duration, step and signed deviation.
@@ -185,4 +186,4 @@ The check reads only the written samples, so a spike narrower than the simulator
 
 ### Tests
 
-tests/test_supply_figures.py runs the script on the waveforms in tests/cases/supply/, which `make_cases.py` there writes and a test compares with the committed files. They hold 504 uA of full-scale current on uneven time steps. The step cases put a spike that rises over the ramp and decays after it on each edge. The tests cover an ideal 8 uA step at the vdd5 edges, which reads 1 LSB within 1e-6, spikes of 0.499 LSB and 0.501 LSB against the row, the up or the down edges worse and vdd5 or vdd18 worse, and a 3 LSB fast edge that raises step_fast_lsb only. The ripple cases cover an ideal 8 uA sine at 1 MHz, which reads 1 LSB within 0.1 LSB, the same current through a 1 us boxcar, which reads below 0.05 LSB, vdd5 or vdd18 worse, 100 kHz, 1 MHz or 10 MHz worse, and two bursts on one rail 2 us apart. They also cover every case of the exit-status table, a ringing fast edge, and the script run from a run folder. Short tests on lists of numbers check that a dip of 0.5 mV before a burst does not arm a crossing while one of 2 mV does, and that the gap rule splits at 1.5 times the previous gap. A fast burst right after a slow one on a rail that does not rest stays in as an expected failure, for the reason given above.
+tests/test_supply_figures.py runs the script on the waveforms in tests/cases/supply/, which `make_cases.py` there writes and a test compares with the committed files. They hold 504 uA of full-scale current on uneven time steps. The step cases put a spike that rises over the ramp and decays after it on each edge. The tests cover an ideal 8 uA step at the vdd5 edges, which reads 1 LSB within 1e-6, spikes of 0.499 LSB and 0.501 LSB against the row, vdd18 spikes of 0.0499 LSB and 0.0501 LSB against the own vdd18 row, the up or the down edges worse and vdd5 or vdd18 worse, and a 3 LSB fast edge that raises step_fast_lsb only. The ripple cases cover an ideal 8 uA sine at 1 MHz, which reads 1 LSB within 0.1 LSB, the same current through a 1 us boxcar, which reads below 0.05 LSB, vdd5 or vdd18 worse, 100 kHz, 1 MHz or 10 MHz worse, and two bursts on one rail 2 us apart. They also cover every case of the exit-status table, a ringing fast edge, and the script run from a run folder. Short tests on lists of numbers check that a dip of 0.5 mV before a burst does not arm a crossing while one of 2 mV does, and that the gap rule splits at 1.5 times the previous gap. A fast burst right after a slow one on a rail that does not rest stays in as an expected failure, for the reason given above.
