@@ -84,11 +84,12 @@ rc: layout netlists sequencer
 	    $(PYTHON) -m gimstimlib.compare $$bench build/rc/$$bench.c.txt build/rc/$$bench.rc.txt || exit 1; \
 	done
 
-# Supply ripple at tt and the extreme corners of make mc, outside CI
+# Supply ripple at tt, the extreme corners of make mc and the two corners where
+# the supply steps are worst, outside CI
 comma := ,
 empty :=
 space := $(empty) $(empty)
-RIPPLE_CORNERS := tt $(MC_CORNERS)
+RIPPLE_CORNERS := tt $(MC_CORNERS) fs_cold_high ff_hot_high
 ripple: layout netlists
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
