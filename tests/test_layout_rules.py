@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout
@@ -15,6 +16,8 @@ from gimstimlib.checks import layout_rules
 ROOT = Path(__file__).resolve().parent.parent
 UNRINGED = re.compile(r"^unringed_arrays = (\S+)$", re.MULTILINE)
 SHIELD = re.compile(r"^bias_shield_pct = (\S+)$", re.MULTILINE)
+ROUTE = re.compile(r"iref met2 outside arrays and hook-ups: \d+ pieces, (\S+) um, shielded (\S+) um")
+IN_TOP = re.compile(r"of the route, (\S+) um drawn in (\S+) itself")
 
 # The bound the near-bound cases sit on either side of; the limit itself is a signoff row
 SHIELD_BOUND_PCT = 90.0
@@ -485,3 +488,142 @@ def test_missing_netlist(tmp_path):
     print("netlist that does not exist")
     assert_undecided(run_check(clean_case().write(tmp_path / "case.gds"), "--netlist",
                                str(tmp_path / "missing.spice")))
+
+
+# Channel: the clean case's cell placed as xdac in a top cell that continues its route
+
+DAC_ORIGIN = (5.0, 8.0)
+CONTINUATION_LENGTH = 20.0
+CHANNEL_LENGTH = ROUTE_LENGTH + CONTINUATION_LENGTH
+
+
+def channel_case(shields=None, label=True):
+    """The clean case as the instance xdac of a cell channel, whose own met2 runs the route on 20 um.
+
+    shields maps below, above, upper and lower to the spans (um from the continuation's start) each
+    covers in the channel cell. The dac's shields end where the continuation's begin, so that they abut.
+    """
+    case = clean_case()
+    dac = case.top
+    case.top = case.layout.create_cell("channel")
+    x, y = DAC_ORIGIN
+    case.place(dac, x, y, name="xdac")
+
+    # Continue the route and its shields from the dac's edge
+    start = x + ROUTE_END
+    spans = dict.fromkeys(SIDES, [(0.0, CONTINUATION_LENGTH)])
+    spans.update(shields or {})
+    case.box("met2", start, y + 6, start + CONTINUATION_LENGTH, y + 6.3)
+    planes = {"below": ("met1", 5.6, 6.7), "above": ("met3", 5.4, 6.9),
+              "upper": ("met2", 6.44, 6.74), "lower": ("met2", 5.56, 5.86)}
+    for side, (layer, bottom, top) in planes.items():
+        for low, high in spans[side]:
+            case.box(layer, start + low, y + bottom, start + high, y + top)
+
+    # Tie the far end of each side wire to the planes, so that a cut leaves no piece floating
+    end = start + CONTINUATION_LENGTH
+    case.box("via", end - 1.0, y + 6.52, end - 0.85, y + 6.67)
+    case.box("via", end - 1.0, y + 5.63, end - 0.85, y + 5.78)
+    case.box("via2", end - 1.5, y + 6.52, end - 1.3, y + 6.72)
+
+    # Label the channel's own pins
+    if label:
+        case.label("iref", end - 0.2, y + 6.15)
+    case.label("vss", x + 11.75, y + 3.0, layer=(68, 5))
+    return case
+
+
+def cut(length, at=5.0):
+    """The continuation's span with a stretch of the given length left out."""
+    return [(0.0, at), (at + length, CONTINUATION_LENGTH)]
+
+
+def test_channel_all_shielded(tmp_path):
+    print("channel with the array in xdac and the route continued 20 um in its top cell: 0 unringed, 100 %")
+    result = run_check(channel_case().write(tmp_path / "case.gds"))
+    assert figures(result) == (0, 100.0)
+    assert "ring around xdac/array (mirror_array at 5.000, 8.000 um): closed" in result.stdout
+    assert float(ROUTE.search(result.stdout).group(1)) == pytest.approx(CHANNEL_LENGTH)
+    assert IN_TOP.search(result.stdout).groups() == (f"{CONTINUATION_LENGTH:.3f}", "channel")
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_channel_continuation_loses_shield(side, tmp_path):
+    print(f"shield {side} missing over 5 um of the top cell's continuation: 55 of 60 um")
+    result = run_check(channel_case({side: cut(5.0)}).write(tmp_path / "case.gds"))
+    unringed, value = figures(result)
+    assert unringed == 0
+    assert value == pytest.approx(100 * (CHANNEL_LENGTH - 5) / CHANNEL_LENGTH, abs=0.01)
+    assert value < 100.0
+
+    # Find the stretch in the channel's coordinates
+    x, y = DAC_ORIGIN
+    start = x + ROUTE_END + 5
+    stretch = f"open stretch 5.000 um at ({start:.3f}, {y + 6:.3f}; {start + 5:.3f}, {y + 6.3:.3f}) um"
+    assert stretch in result.stdout
+
+
+@pytest.mark.parametrize("percent", [89.0, 91.0])
+def test_channel_shield_near_bound(percent, tmp_path):
+    length = CHANNEL_LENGTH * (100 - percent) / 100
+    print(f"met3 of the continuation cut over {length:.1f} um of {CHANNEL_LENGTH:.0f} um must read {percent} %")
+    value = figures_of(channel_case({"above": cut(length)}), tmp_path)[1]
+    assert value == pytest.approx(percent, abs=0.01)
+    assert (value >= SHIELD_BOUND_PCT) == (percent > SHIELD_BOUND_PCT)
+
+
+def test_channel_dac_unringed(tmp_path):
+    print("channel whose xdac array has no ring: 1 unringed, named by its path")
+    case = channel_case()
+    dac = case.layout.cell("case")
+    for layer in ("tap", "psdm"):
+        dac.clear(case.layout.layer(*LAYERS[layer]))
+    result = run_check(case.write(tmp_path / "case.gds"))
+    assert figures(result)[0] == 1
+    assert "ring around xdac/array (mirror_array at 5.000, 8.000 um): open or missing" in result.stdout
+
+
+def test_channel_iref_label_only_in_instance(tmp_path):
+    print("channel without its own iref label, the one in xdac is not the top cell's: exit 2")
+    assert_undecided(run_check(channel_case(label=False).write(tmp_path / "case.gds")))
+
+
+def test_channel_truncated(tmp_path):
+    print("garbled GDS: a channel case cut short halfway")
+    data = channel_case().write(tmp_path / "whole.gds").read_bytes()
+    (tmp_path / "truncated.gds").write_bytes(data[:len(data) // 2])
+    assert_undecided(run_check(tmp_path / "truncated.gds"))
+
+
+# The built layouts, against the limits of their signoff rows
+
+def row_limit(name, bound):
+    config = tomllib.loads((ROOT / "signoff" / "stim_channel.toml").read_text())
+    rows = [row for row in config.get("spec", []) if row["name"] == name]
+    assert len(rows) == 1, f"no single row {name} in signoff/stim_channel.toml"
+    return rows[0][bound]
+
+
+def built(cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert path.is_file(), f"{path} is missing; run make layout first"
+    return path
+
+
+def test_built_channel_covers_the_whole_route():
+    print("built sink_dac and stim_channel: the channel's route is sink_dac's and its top cell's continuation")
+    dac = run_check(built("sink_dac"))
+    channel = run_check(built("stim_channel"))
+    unringed, value = figures(channel)
+    assert unringed <= row_limit("guard_ring_channel", "max")
+    assert value >= row_limit("bias_shield_channel", "min")
+
+    # Compare the route lengths and the part that the channel draws itself
+    dac_length, dac_shielded = map(float, ROUTE.search(dac.stdout).groups())
+    channel_length, channel_shielded = map(float, ROUTE.search(channel.stdout).groups())
+    in_top, top = IN_TOP.search(channel.stdout).groups()
+    print(f"route {dac_length:.3f} um in sink_dac, {channel_length:.3f} um in stim_channel, "
+          f"{in_top} um drawn in {top}, {channel_shielded - dac_shielded:.3f} um more shielded")
+    assert top == "stim_channel"
+    assert channel_length > dac_length
+    assert channel_length - dac_length == pytest.approx(float(in_top), abs=0.002)

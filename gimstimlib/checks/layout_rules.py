@@ -46,6 +46,10 @@ INSTANCE_NAME_PROPERTY = 61
 # room from the 0.14 um minimum met2 spacing up to about three times it.
 SIDE_REACH_UM = 0.5
 
+# Shields by kind, as the printout names them
+SHIELD_NAMES = {"below": "vss met1 below", "above": "vss met3 above",
+                "beside": f"vss met2 within {SIDE_REACH_UM} um beside"}
+
 # Minimum met2 width (met2.1) and spacing (met2.2) in the same tech file
 MET2_MIN_WIDTH_UM = 0.14
 MET2_MIN_SPACING_UM = 0.14
@@ -66,6 +70,15 @@ class Placement:
 
 
 @dataclass(frozen=True)
+class Stretch:
+    """An open stretch of one route rectangle: its length, its corners and the shields it lacks, in um."""
+
+    length: float
+    box: tuple
+    missing: tuple
+
+
+@dataclass(frozen=True)
 class Shield:
     pieces: int
     length: float
@@ -73,6 +86,8 @@ class Shield:
     without_below: float
     without_above: float
     without_beside: float
+    in_top: float
+    stretches: tuple
 
     @property
     def percent(self):
@@ -297,6 +312,32 @@ def gaps(intervals, low, high):
     return [(start, end) for start, end in open_parts if end > start]
 
 
+def merged(intervals):
+    """The intervals joined where they overlap or touch, in rising order."""
+    joined = []
+    for start, end in sorted(intervals):
+        if joined and start <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], end))
+        else:
+            joined.append((start, end))
+    return joined
+
+
+def open_stretches(box, missing, dbu):
+    """The open stretches of one route rectangle, each with the kinds of shield missing over it."""
+    horizontal = box.width() >= box.height()
+    found = []
+    for start, end in merged([interval for intervals in missing.values() for interval in intervals]):
+        kinds = tuple(kind for kind, intervals in missing.items()
+                      if any(min(end, high) > max(start, low) for low, high in intervals))
+        if horizontal:
+            corners = (start, box.bottom, end, box.top)
+        else:
+            corners = (box.left, start, box.right, end)
+        found.append(Stretch((end - start) * dbu, tuple(value * dbu for value in corners), kinds))
+    return found
+
+
 def measure_piece(box, below, above, beside, own, reach, spacing):
     """Missing spans of one route rectangle along its long axis, by kind of shield."""
     horizontal = box.width() >= box.height()
@@ -326,7 +367,8 @@ def measure_piece(box, below, above, beside, own, reach, spacing):
     return (low, high), without_below, without_above, without_beside
 
 
-def shield_check(bias_met2, ground, excluded, dbu):
+def shield_check(bias_met2, ground, excluded, dbu, top_met2):
+    """The shielded share of the bias route, and how much of the route the top cell draws itself."""
     route = bias_met2 - db.Region(excluded)
     if route.is_empty():
         raise DataError("the iref net has no met2 outside the mirror arrays and bias hook-ups")
@@ -336,7 +378,8 @@ def shield_check(bias_met2, ground, excluded, dbu):
     spacing = round(MET2_MIN_SPACING_UM / dbu)
 
     # Measure each rectangle of the route along its long axis
-    length = shielded = below = above = beside = 0
+    length = shielded = below = above = beside = in_top = 0
+    stretches = []
     boxes = pieces(route, dbu)
     for box in boxes:
         (low, high), without_below, without_above, without_beside = measure_piece(
@@ -346,7 +389,14 @@ def shield_check(bias_met2, ground, excluded, dbu):
         below += covered(without_below, low, high)
         above += covered(without_above, low, high)
         beside += covered(without_beside, low, high)
-    return Shield(len(boxes), length * dbu, shielded * dbu, below * dbu, above * dbu, beside * dbu)
+        stretches += open_stretches(box, {"below": without_below, "above": without_above,
+                                          "beside": without_beside}, dbu)
+
+        # Find the part that the top cell draws in its own shapes
+        horizontal = box.width() >= box.height()
+        in_top += covered(spans(db.Region(box) & top_met2, horizontal), low, high)
+    return Shield(len(boxes), length * dbu, shielded * dbu, below * dbu, above * dbu, beside * dbu,
+                  in_top * dbu, tuple(stretches))
 
 
 def netlist_ports(path, cell):
@@ -392,6 +442,10 @@ def check_layout(path, top_name=None, report=print, netlist=None):
         if devices[array.name].is_empty():
             raise DataError(f"{array.name} holds no transistor (poly over diff)")
 
+    # Keep the top cell's own met2, which flattening merges with its instances'
+    met2_index = layout.find_layer(*LAYERS["met2"])
+    top_met2 = db.Region(top.shapes(met2_index)) if met2_index is not None else db.Region()
+
     # Trace the bias and ground nets from the top cell's labels
     nets = Nets(layout, top)
     bias_nets = nets.labelled(BIAS_LABEL, labels.get(BIAS_LABEL, []))
@@ -412,12 +466,21 @@ def check_layout(path, top_name=None, report=print, netlist=None):
 
     # Rule 2, the shielded share of the bias route's met2
     excluded = [placement.box for placement in arrays + hookups]
-    shield = shield_check(bias_met2, ground, excluded, layout.dbu)
+    shield = shield_check(bias_met2, ground, excluded, layout.dbu, top_met2)
     report(f"layout_rules: iref met2 outside arrays and hook-ups: {shield.pieces} pieces, "
            f"{shield.length:.3f} um, shielded {shield.shielded:.3f} um")
+    report(f"layout_rules: of the route, {shield.in_top:.3f} um drawn in {top.name} itself, "
+           f"{shield.length - shield.in_top:.3f} um in its instances")
     report(f"layout_rules: without vss met1 below {shield.without_below:.3f} um, "
            f"without vss met3 above {shield.without_above:.3f} um, "
            f"without vss met2 within {SIDE_REACH_UM} um beside {shield.without_beside:.3f} um")
+
+    # Name each open stretch, so that a low figure can be traced in the layout
+    for stretch in shield.stretches:
+        left, bottom, right, top_edge = stretch.box
+        missing = ", ".join(SHIELD_NAMES[kind] for kind in stretch.missing)
+        report(f"layout_rules: open stretch {stretch.length:.3f} um at ({left:.3f}, {bottom:.3f}; "
+               f"{right:.3f}, {top_edge:.3f}) um, without {missing}")
     return Result(unringed, shield)
 
 

@@ -6,7 +6,14 @@
 
     python3 -m gimstimlib.checks.layout_rules build/gds/sink_dac.gds [--top CELL] [--netlist FILE]
 
-It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. The check does not judge the figures. Their limits are signoff rows.
+It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. The check does not judge the figures. Their limits are signoff rows, and signoff/stim_channel.toml runs the check as two command benches.
+
+| Bench | Layout | Rows | Figures of the drawn layout |
+|---|---|---|---|
+| layout_rules | build/gds/sink_dac.gds | guard_ring, bias_shield | 0 unringed, 98.80 % of a 66.45 um route |
+| layout_rules_channel | build/gds/stim_channel.gds | guard_ring_channel, bias_shield_channel | 0 unringed, 99.48 % of a 153.55 um route |
+
+The channel places sink_dac as the instance xdac, and its top cell continues the shielded iref route 87.1 um from sink_dac's top edge to its own iref pin. The channel's bench therefore finds the mirror array inside xdac and measures the whole bias route that the channel carries. The only open stretch in both layouts is the same 0.8 um via pad in sink_dac, so the channel's figure is higher only because its route is longer.
 
 ### Inputs
 
@@ -15,7 +22,7 @@ It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. Th
 | GDS file | The layout as Magic writes it, on the GDS layers that the kit's Magic tech file gives (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, cifoutput style gdsii) |
 | `--top CELL` | The cell to check. Without it the file must hold exactly one top cell |
 | `--netlist FILE` | The netlist that signoff extracted from the same layout. It must hold a subcircuit of the checked cell's name with `iref` and `vss` among its ports, so the figures belong to the circuit that signoff judges |
-| `iref` label | A text in the top cell on a metal's label or pin purpose (67/5 to 71/5, 67/16 to 71/16). It names the bias net |
+| `iref` label | A text in the top cell on a metal's label or pin purpose (67/5 to 71/5, 67/16 to 71/16). It names the bias net. Labels inside instances are not read |
 | `vss` label | A text in the same form that names ground |
 | `mirror_array` instances | Every instance of the cell named `mirror_array`, at any depth, is one mirror array |
 | `bias_hookup*` instances | Instances of cells whose names begin with `bias_hookup` hold the short hook-ups to device gates |
@@ -30,7 +37,7 @@ The rule is tied to the array instance and not to every device on the bias net. 
 
 ### Rule 2, the bias shield
 
-The route is the bias net's met2 outside the bounding box of every `mirror_array` and `bias_hookup*` instance. The hook-ups are left out by their cell name. The same metal drawn in any other cell counts. The check cuts the route into rectangles and measures each along its long axis. A stretch of route counts as shielded when all of these hold over it.
+The route is the bias net's met2 outside the bounding box of every `mirror_array` and `bias_hookup*` instance, at any depth. The hook-ups are left out by their cell name. The same metal drawn in any other cell counts, in the top cell as well as in its instances. The check cuts the route into rectangles and measures each along its long axis. A stretch of route counts as shielded when all of these hold over it.
 
 | Shield | Condition |
 |---|---|
@@ -41,6 +48,8 @@ The route is the bias net's met2 outside the bounding box of every `mirror_array
 The reach is 0.5 um. In the kit's Magic tech file met2 sits 0.27 um above met1 and 0.42 um below met3, so a side wire within 0.5 um is about as close to the route as the shield planes are. The reach also leaves room for side wires from the 0.14 um minimum met2 spacing up to about three times that spacing. An edge exactly at 0.5 um counts.
 
 Where the route bends, branches or widens into a via pad, a side wire must keep 0.14 um from the route's own metal. A side within 0.14 um of the bias net's own met2 therefore counts as shielded, except for metal straight ahead in line with the rectangle. Rectangles narrower than the 0.14 um minimum met2 width are overhangs of a wider pad beside them, and the check does not measure them. The figure `bias_shield_pct` is the shielded length as a percentage of the route's length. For example, a 40 um route with 30 um shielded reads 75.00.
+
+Before the figures the check prints the route's length, the part of it that the top cell draws in its own shapes, and each open stretch with its corners in the top cell's coordinates and the shields it lacks. You find a low figure in the layout from these lines.
 
 ### Exit status
 
@@ -64,7 +73,7 @@ The check cannot decide in these cases.
 
 ### Tests
 
-tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, netlists with and without the checked cell and its ports, and every input that must exit 2.
+tests/test_layout_rules.py draws its GDS cases with klayout.db in a temporary folder. It runs the check as a command on a clean case, a ring with gaps of 1 nm and 5 nm, an abutting and an overlapping ring, two arrays with either ring missing, shields just below and above 90 %, a 30 um of 40 um hand case, each shield left out in turn, side wires at and just past the reach, a bent route, hook-ups inside and outside `bias_hookup*` instances, netlists with and without the checked cell and its ports, and every input that must exit 2. The channel cases place the clean case as the instance xdac, moved off the origin, in a top cell that continues the route 20 um with its own shields. They cover the whole route shielded, each shield cut for 5 um in the continuation, shields just below and above 90 % with the cut there, the ring missing inside xdac, an `iref` label only inside xdac, which must exit 2, and a channel case cut short. A last test runs the check on the built sink_dac and stim_channel layouts and fails when either file is missing. The channel must meet the limits of its rows, and its route must be longer than sink_dac's by the length that its top cell draws.
 
 ## Data files
 
