@@ -135,13 +135,58 @@ def compare(name, simulated, estimate, low, high):
     return low <= ratio <= high
 
 
-def test_vdd18_step_is_the_code_switches_gate_charge(bench, lsb):
-    # The gate charge flows through the cascodes into the sink node; the band
-    # fails a bench that reads half or twice the estimate
+def quiet_rail_time_constant(folder):
+    """The quiet rail's R C at tt from an operating point: the filter pfet's drain conductance at
+    zero drain voltage, and the gate capacitance of the rail's MOS capacitor and of the six code
+    switches that hang on it through their buffers, in s."""
+    header = [line for line in (folder / "run.sp").read_text().splitlines()
+              if line.startswith((".param MC", ".param corner", ".param process", ".param mismatch",
+                                  ".include /", ".temp"))]
+    deck = ["* quiet rail time constant", *header, "vrail vdd18 0 1.8", "vq vq18 0 1.8",
+            f"xfilter vq18 0 vdd18 vdd18 {device(SIZES.quiet_filter)}",
+            f"xcap 0 vq18 0 0 {device(SIZES.quiet_capacitor)}", ".control", "op",
+            "print @m.xfilter.msky130_fd_pr__pfet_01v8[gds]",
+            "print @m.xcap.msky130_fd_pr__nfet_01v8[cgg]", ".endc", ".end"]
+    work = OUT / "quiet"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "quiet.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "quiet.sp"], cwd=work, capture_output=True, text=True, timeout=300)
+    gds = re.findall(r"\[gds\]\s*=\s*(\S+)", result.stdout)
+    cgg = re.findall(r"\[cgg\]\s*=\s*(\S+)", result.stdout)
+    assert result.returncode == 0 and len(gds) == 1 and len(cgg) == 1, result.stdout + result.stderr
+    resistance, capacitance = 1 / float(gds[0]), float(cgg[0]) + switch_gate_capacitance(folder)
+    print(f"quiet rail: {resistance / 1e3:.0f} kOhm, {capacitance * 1e12:.2f} pF, "
+          f"time constant {resistance * capacitance * 1e6:.2f} us")
+    return resistance * capacitance
+
+
+def logic_coupling(folder):
+    """Wiring capacitance in the extracted channel from vdd18 and the code lines, which a vdd18
+    step moves through the core's drivers, to e1, where the bench's meter sits, in F."""
+    logic = {"vdd18", *(f"code{bit}" for bit in range(SIZES.bits))}
+    coupling = 0.0
+    for line in channel_netlist(folder):
+        fields = line.split()
+        if line.startswith("C") and {fields[1], fields[2]} & logic and "e1" in (fields[1], fields[2]):
+            coupling += float(fields[3])
+    print(f"vdd18 and code lines to e1: {coupling * 1e15:.2f} fF")
+    return coupling
+
+
+def test_vdd18_step_is_the_logic_coupling_and_the_filtered_gate_charge(bench, lsb):
+    # The code switches' gate charge now follows vq18, which the filter turns
+    # into a ramp of the rail's time constant, so it adds only a few nA. What
+    # is left at the 10 ns edge is the wiring where the code lines and vdd18
+    # cross the electrode tracks: their coupling to e1 carries C dV/dt into
+    # the meter. The static shift of the current with vdd18 builds up over
+    # microseconds, after the edge's peak. The band fails a bench that reads
+    # half or twice the estimate; with the filter shorted it reads 0.3 LSB.
     figures, folder = bench
-    estimate = switch_gate_capacitance(folder) * STEP / FAST_EDGE / lsb
+    gates = switch_gate_capacitance(folder) * STEP / quiet_rail_time_constant(folder) / lsb
+    wiring = logic_coupling(folder) * STEP / FAST_EDGE / lsb
+    print(f"filtered gate charge {gates:.5f} LSB, wiring to e1 {wiring:.5f} LSB")
     for direction in ("up", "down"):
-        assert compare(f"vdd18 {direction}", figures[f"step_vdd18_{direction}_lsb"], estimate, 0.7, 1.4)
+        assert compare(f"vdd18 {direction}", figures[f"step_vdd18_{direction}_lsb"], gates + wiring, 0.7, 1.4)
 
 
 def test_fast_vdd5_step_is_the_electrode_capacitance(bench, lsb, electrode):

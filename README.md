@@ -1,6 +1,6 @@
 # gimstimlib
 
-gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. The bridge's bottom switches are driven from a gate rail about 1 V to 1.4 V below vdd5, made in the hbridge cell, so that a closed bottom switch holds the DAC's output node near 3 V at most. The channel cell stim_channel places the signed-off sink_dac and hbridge cells as instances and wires them. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The design review table is doc/design_review.rst, and the sizing study is described in gimstimlib/sizing/README.md.
+gimstimlib is the output channel of a neural stimulator for an implant SoC on SKY130. A cascoded 6-bit binary-weighted current-sink DAC (LSB 8 uA) sets the pulse amplitude, and a bottom-sink H-bridge on the 5 V rail steers that current through the electrodes in both phases. The bridge's bottom switches are driven from a gate rail about 1 V to 1.4 V below vdd5, made in the hbridge cell, so that a closed bottom switch holds the DAC's output node near 3 V at most. The DAC buffers each code bit again on a quiet rail that it filters from vdd18 with a time constant of several microseconds, so that a step on the digital core's rail reaches the code switches' gates only as a slow ramp. The channel cell stim_channel places the signed-off sink_dac and hbridge cells as instances and wires them. Every block is drawn by the project's own Python layout primitives, which write Magic Tcl, and its schematic is rendered from the same sizing code. The design review table is doc/design_review.rst, and the sizing study is described in gimstimlib/sizing/README.md.
 
 ## Commands
 
@@ -38,7 +38,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/cells/ | Cell assembly: sink_dac, hbridge, stim_channel and the stand-alone primitive cells |
 | gimstimlib/netlists/ | jinja2 SPICE templates of the schematics |
 | gimstimlib/sizing/ | Sizes of the sink DAC, the output stage and its gate rail, and the study that derives and checks them |
-| gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. They run as post scripts: the DAC model check after the DNL bench, the compliance figures after the compliance bench, the charge cross-check after the charge and residual benches, and the supply figures after the supply and ripple benches. The guard-ring and bias-shield rules run as a command bench |
+| gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. They run as post scripts: the DAC model check after the DNL bench, the compliance figures after the compliance bench, the charge cross-check after the charge and residual benches, and the supply figures after the supply and ripple benches. The guard-ring and bias-shield rules run as two command benches, on sink_dac and on stim_channel |
 | rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
 | benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter, each rail on a disturbance node that the bench ties to ground or drives) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
