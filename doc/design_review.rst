@@ -21,7 +21,7 @@ Findings of the design review
      - major
      - A 100 mV step with a 10 ns edge on vdd5 at full scale moves the unfiltered current by 1.2 LSB to 1.9 LSB, while the averaged figure reads 0.03 LSB.
      - The row figure is the unfiltered deviation, with 10 ns edges on vdd18 and 100 ns edges on vdd5. The 10 ns vdd5 case is printed as step_fast_lsb.
-     - The supply bench (benches/supply.sp) on the extracted stim_channel, with gimstimlib/checks/supply_figures.py as its post script. In the ``signoff run`` at 9881d3e step_dev_lsb is at most 0.289 LSB (ff_hot_high, vdd18 down step), the vdd5 steps with 100 ns edges at most 0.204 LSB (fs_cold_high), and step_fast_lsb at most 0.469 LSB (fs_cold_low). With the bottom switches' gate rail (row 16), whose closed bottom switch holds the sink node against a vdd5 step, the ``signoff run`` at d0321a8 reads step_dev_lsb at most 0.301 LSB (ff_hot_high, vdd18 down step), the 100 ns vdd5 steps at most 0.070 LSB (ff_cold_high) and step_fast_lsb at most 0.279 LSB (ff_hot_low). tests/test_supply_figures.py reads an injected 8 uA step as 1 LSB. tests/test_supply.py compares the tt figures with C dV/dt: the vdd18 steps read 0.94 to 0.95 of the code switches' gate charge (205 fF from an operating point), and the fast vdd5 steps 1.21 and 1.45 times e1's own capacitance to still nets (60 fF from the extracted netlist and the kit's junction and overlap parameters), because the closed bottom switch now holds the sink node. The 100 ns vdd5 steps read about 5 times that estimate, a listed miss, because most of their current comes through the bias (finding 17).
+     - The supply bench (benches/supply.sp) on the extracted stim_channel, with gimstimlib/checks/supply_figures.py as its post script. In the ``signoff run`` at 9881d3e step_dev_lsb is at most 0.289 LSB (ff_hot_high, vdd18 down step), the vdd5 steps with 100 ns edges at most 0.204 LSB (fs_cold_high), and step_fast_lsb at most 0.469 LSB (fs_cold_low). With the bottom switches' gate rail (row 16), whose closed bottom switch holds the sink node against a vdd5 step, the ``signoff run`` at d0321a8 reads step_dev_lsb at most 0.301 LSB (ff_hot_high, vdd18 down step), the 100 ns vdd5 steps at most 0.070 LSB (ff_cold_high) and step_fast_lsb at most 0.279 LSB (ff_hot_low). tests/test_supply_figures.py reads an injected 8 uA step as 1 LSB. With the code buffers' quiet rail vq18 as well (row 17), the ``signoff run`` at aef52af reads each vdd18 step at most 0.0088 LSB (sf_cold_high), held by the own row supply_step_vdd18 at 0.05 LSB, step_dev_lsb at most 0.070 LSB (ff_cold_high, the 100 ns vdd5 up step) and step_fast_lsb at most 0.279 LSB (ff_hot_low). tests/test_supply.py compares the tt figures with C dV/dt: the vdd18 steps read 1.10 times the wiring from the code lines and vdd18 to e1 (5.65 fF in the extracted netlist, where the code lines cross the electrode tracks) with the code switches' gate charge (205 fF) through the rail's 5.5 us time constant, which adds about 6 %, and the fast vdd5 steps 1.21 and 1.45 times e1's own capacitance to still nets (60 fF from the extracted netlist and the kit's junction and overlap parameters), because the closed bottom switch now holds the sink node. The 100 ns vdd5 steps read about 5 times that estimate, a listed miss, because most of their current comes through the bias (finding 17).
    * - 2
      - Ripple figure read zero by construction
      - major
@@ -117,7 +117,7 @@ Review of the bridge, sequencer and rule-check sections
      - major
      - The replica unit xrb and the leg xln have their gates on the bias net but sit outside the array's ring.
      - The rule requires the ring around each instance of the mirror_array cell, and the shield figure leaves named gate hook-ups out.
-     - The sink DAC's layout has the parts that the rule reads. The array is an instance of mirror_array with its own closed tap ring, the bias net runs in bias_route from the array's spine to the iref pin, and the short joins to the gates of xrb and xln and to the drain of xcref are the cells bias_hookup_gates and bias_hookup_xcref. The layout rule check (gimstimlib/checks/layout_rules.py, run by signoff as the command bench layout_rules) reads 0 unringed arrays and 98.8 % shielded on the clean sink_dac, and the faults guard_ring_removed and bias_shield_removed fail its rows guard_ring and bias_shield. Its tests include a two-array case with either ring missing.
+     - The sink DAC's layout has the parts that the rule reads. The array is an instance of mirror_array with its own closed tap ring, the bias net runs in bias_route from the array's spine to the iref pin, and the short joins to the gates of xrb and xln and to the drain of xcref are the cells bias_hookup_gates and bias_hookup_xcref. The layout rule check (gimstimlib/checks/layout_rules.py, run by signoff as the command bench layout_rules) reads 0 unringed arrays and 98.96 % shielded on the clean sink_dac, and the faults guard_ring_removed and bias_shield_removed fail its rows guard_ring and bias_shield. A second command bench, layout_rules_channel, reads the whole bias route that the channel carries, 87.1 um of it in the channel's top cell: 0 unringed arrays and 99.51 % shielded in the ``signoff run`` at aef52af. Its tests include a two-array case with either ring missing.
    * - 11
      - A reset in mid-pulse left unbalanced charge on the electrodes
      - major
@@ -207,5 +207,5 @@ Findings of the channel benches
      - major
      - Found by the supply bench, not by a review. A 100 mV step on vdd5 with 100 ns edges moved the electrode current by 0.78 LSB at tt and 0.99 LSB at ff_cold_low, against the 0.5 LSB row, where the plan estimated 0.05 LSB from the sink node's capacitance. The sink node lifted vcasc by 14 mV through the cascodes' overlap capacitance, the cascodes' sources and the mirror drains followed, and the mirror gate moved by 1.3 mV, which at about 5.9 mS of mirror transconductance (hand figure) is about 7 uA. The node voltages come from a probe of a copy of the tt run.
      - sink_dac holds vcasc with a 4.7 pF MOS capacitor (nfet_g5v0d10v5, 70 um by 8 um, 3 fingers) right of the mirror array, inside the cell's outline. Ideal capacitors of 2 pF, 4 pF and 6 pF were tried first in copies of the runs at four corners, outside signoff. 4 pF left 0.22 LSB at the cold corners.
-     - The supply bench at all 23 corners, see row 1. At tt vcasc now rises 2 mV and the mirror gate 0.2 mV under the 100 ns step (probed in a copy of the tt run), and the step reads 0.149 LSB.
+     - The supply bench at all 23 corners, see row 1. At tt vcasc now rises 2 mV and the mirror gate 0.2 mV under the 100 ns step (probed in a copy of the tt run), and the step reads 0.149 LSB. With the bottom switches' gate rail (row 16) the sink node stays behind the closed bottom switch, and the 100 ns steps read at most 0.070 LSB (ff_cold_high) in the ``signoff run`` at aef52af. Three more ways to lower the bias's impedance against vdd5 were tried as ideal elements on the schematic at tt, ff_cold_high, ff_hot_low and fs_cold_high (``signoff sim --schematic``, before the quiet rail). A second 4.7 pF on vcasc cut the 100 ns steps by 26 % to 39 % (0.065 to 0.040 LSB at ff_cold_high) and the fast ones by 7 %. 2 pF from the p-channel leg's gate to vdd5 cut the 100 ns steps by 4 % to 27 %. 10 pF on the mirror gate cut them by 10 % to 30 % and raised the vdd18 steps by 8 % to 9 %. None was drawn, because the steps already meet the 0.1 LSB target of step_dev_lsb.
 

@@ -10,8 +10,8 @@ It prints its progress, then `unringed_arrays = N` and `bias_shield_pct = P`. Th
 
 | Bench | Layout | Rows | Figures of the drawn layout |
 |---|---|---|---|
-| layout_rules | build/gds/sink_dac.gds | guard_ring, bias_shield | 0 unringed, 98.80 % of a 66.45 um route |
-| layout_rules_channel | build/gds/stim_channel.gds | guard_ring_channel, bias_shield_channel | 0 unringed, 99.48 % of a 153.55 um route |
+| layout_rules | build/gds/sink_dac.gds | guard_ring, bias_shield | 0 unringed, 98.96 % of a 76.78 um route |
+| layout_rules_channel | build/gds/stim_channel.gds | guard_ring_channel, bias_shield_channel | 0 unringed, 99.51 % of a 163.88 um route |
 
 The channel places sink_dac as the instance xdac, and its top cell continues the shielded iref route 87.1 um from sink_dac's top edge to its own iref pin. The channel's bench therefore finds the mirror array inside xdac and measures the whole bias route that the channel carries. The only open stretch in both layouts is the same 0.8 um via pad in sink_dac, so the channel's figure is higher only because its route is longer.
 

@@ -10,7 +10,7 @@ Run `make sizing`, or `.venv/bin/python -m gimstimlib.sizing` from the repositor
 
 ### Design
 
-Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a thin-oxide code switch (nfet_01v8) above the mirror drain, and a cascode (nfet_g5v0d10v5, gate vcasc) to the sink. The reference branch is the same stack with its switch held on and its cascode drain on iref. A replica stack (diode xrd, switch xrs, unit xrb in triode) sets vcasc. It is fed from a p-channel mirror whose current the leg xln copies from iref. A MOS capacitor xdecap holds vcasc against steps of the sink node. Without it the cascodes' overlap capacitance lifted vcasc by 14 mV under a 100 mV step on vdd5, and the electrode current moved by up to 0.99 LSB at ff, -40 C, against the 0.5 LSB of the supply-step row.
+Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a thin-oxide code switch (nfet_01v8) above the mirror drain, and a cascode (nfet_g5v0d10v5, gate vcasc) to the sink. The reference branch is the same stack with its switch held on and its cascode drain on iref. A replica stack (diode xrd, switch xrs, unit xrb in triode) sets vcasc. It is fed from a p-channel mirror whose current the leg xln copies from iref. A MOS capacitor xdecap holds vcasc against steps of the sink node. Each code bit drives its switch through two thin-oxide inverters on vq18, a quiet rail that the long pfet xqfilter makes from vdd18 into the MOS capacitor xqcap, with a time constant of about 5.5 us at tt; the reference and replica switches hold on from vq18 too. A step on the digital core's rail then reaches the switch gates as a slow ramp instead of within its 10 ns edge. Without it the cascodes' overlap capacitance lifted vcasc by 14 mV under a 100 mV step on vdd5, and the electrode current moved by up to 0.99 LSB at ff, -40 C, against the 0.5 LSB of the supply-step row.
 
 | Device | Kind | W per finger (um) | L (um) | Fingers | Per |
 |---|---|---|---|---|---|
@@ -21,6 +21,9 @@ Each bit is a group of unit mirror devices (nfet_g5v0d10v5, gates on iref), a th
 | leg (xln) | nfet_g5v0d10v5 | 2.5 | 4.0 | 1 | a quarter of a unit, 2 uA |
 | pmos (xlp, xlm) | pfet_g5v0d10v5 | 1.0 | 4.0 | 2 | 1:1 mirror, fingers interdigitated in the matched pair |
 | decap (xdecap) | nfet_g5v0d10v5 | 70 | 8.0 | 3 | vcasc to vss, about 4.7 pF (gate capacitance of 2.8 fF/um2 at 1.4 V, tt) |
+| buffer n, buffer p (xbn*, xbp*) | nfet_01v8, pfet_01v8 | 1.0, 2.0 | 0.5 | 1 | two inverters per bit on vq18, from the code pin to the switch gate |
+| quiet filter (xqfilter) | pfet_01v8 | 0.42 | 20 | 1 | vdd18 to vq18, gate on vss, about 690 kOhm at tt |
+| quiet capacitor (xqcap) | nfet_01v8 | 9.25 | 13.5 | 8 | vq18 to vss, about 7.8 pF at tt |
 
 ### Steps
 
