@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple views clean
 
 all: signoff
 
@@ -94,6 +94,15 @@ ripple: layout netlists
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
+
+# Views of stim_channel for other tools. xschem netlists the symbol's
+# testbench in batch mode, and a deck beside it adds the models and schematic.
+VIEWS_BUILD := build/views
+views: | setup
+	@mkdir -p $(VIEWS_BUILD)
+	$(PYTHON) -m gimstimlib.views.symbol --out views/stim_channel.sym
+	$(PYTHON) -m gimstimlib.views.testbench --schematic views/tb_stim_channel.sch
+	$(PYTHON) -m gimstimlib.views.testbench --netlist views/tb_stim_channel.sch --out $(VIEWS_BUILD)
 
 sizing: setup
 	$(PYTHON) -m gimstimlib.sizing

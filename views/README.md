@@ -1,0 +1,50 @@
+# Views of stim_channel
+
+This folder holds views of the channel cell for tools other than the sign-off flow. Each view is written by a generator from the same sources as the cell's netlist, and the generated files are committed so that you can use them without building.
+
+| File | View | Generator |
+|---|---|---|
+| stim_channel.sym | xschem symbol of the channel | gimstimlib.views.symbol, from gimstimlib.netlists.CHANNEL_PORTS |
+| tb_stim_channel.sch | xschem testbench that places the symbol and drives one cathodic phase | gimstimlib.views.testbench |
+
+## Rebuilding
+
+Run `make views`. It writes the symbol and the testbench again and netlists the testbench with xschem in batch mode into build/views/. The netlist is build/views/tb_stim_channel.spice, and build/views/tb_stim_channel_tt.sp is a deck that adds the kit's models at tt, 27 C and the schematics in build/netlists/, so you need `make netlists` before you run it. tests/test_views_symbol.py builds the same deck in a temporary folder and runs it through gimstimlib.spice.run, which sets ngspice's hsa compatibility mode and one thread, as for every bench of the project. Do not edit the generated files, because `make views` overwrites them and tests/test_views_symbol.py requires them to match their generators byte for byte.
+
+## Symbol
+
+xschem writes an instance of the symbol as `x<name> <nets> stim_channel`, with the nets in the subcircuit's port order, because the format is `@name @pinlist @symname` and the pins are numbered in that order. The symbol is marked `spice_primitive=true`, so xschem writes no subcircuit of its own. The subcircuit comes from build/netlists/stim_channel.spice, which needs sink_dac.spice and hbridge.spice beside it.
+
+The electrodes, the reference input and the supplies are on the left side, and the logic inputs are on the right side. Each side lists its pins from top to bottom in port order, on a 20-unit pitch with one empty row between groups.
+
+| Number | Pin | Side | Direction | Function |
+|---|---|---|---|---|
+| 1 | e1 | left | inout | Electrode 1 |
+| 2 | e2 | left | inout | Electrode 2 |
+| 3 | code5 | right | in | Code bit 5, the MSB, 1.8 V logic |
+| 4 | code4 | right | in | Code bit 4 |
+| 5 | code3 | right | in | Code bit 3 |
+| 6 | code2 | right | in | Code bit 2 |
+| 7 | code1 | right | in | Code bit 1 |
+| 8 | code0 | right | in | Code bit 0, the LSB |
+| 9 | top_e1 | right | in | Closes the top switch to e1 |
+| 10 | top_e2 | right | in | Closes the top switch to e2 |
+| 11 | bot_e1 | right | in | Closes the bottom switch from e1 to the DAC |
+| 12 | bot_e2 | right | in | Closes the bottom switch from e2 to the DAC |
+| 13 | iref | left | in | Reference current input, 8 uA |
+| 14 | vdd5 | left | inout | 5 V supply |
+| 15 | vdd18 | left | inout | 1.8 V supply |
+| 16 | vss | left | inout | Ground |
+
+## Testbench
+
+The testbench drives the symbol from ideal sources: vdd5 at 5 V, vdd18 at 1.8 V, an 8 uA source into iref, and the code bits as DC levels set by the parameter `code`. A cathodic phase closes bot_e1 and top_e2 for 160 us between the enables' half-swing points, so that the current flows from vdd5 through top_e2 into e2, through the 3.7 kOhm and 240 nF load of benches/loads.sp into e1, and through bot_e1 into the DAC. The 0 V source vmeter in series with e1 reads that current as positive. The control block runs the phase at code 1 and at code 32 with `alterparam` and prints the charge and the plateau current of each run.
+
+| Figure | Expected | Limit | tt, 27 C, schematic |
+|---|---|---|---|
+| q_nc_code1 | 1.28 nC | 1 % | 1.2826 nC, +0.20 % |
+| q_nc_code32 | 40.96 nC | 1 % | 41.0453 nC, +0.21 % |
+| i_ua_code1 | positive | | 8.0099 uA |
+| i_ua_code32 | positive | | 256.435 uA |
+
+The two codes are chosen because code 63 reads 111111 with the bus either way round, and because swapped electrodes keep the charge's magnitude and change only its sign. A symbol with code0 and code5 exchanged reads 41.05 nC at code 1 and 1.28 nC at code 32, and one with e1 and e2 exchanged reads -1.2826 nC and -41.0453 nC. Note that exchanging two pins' names alone changes no net, since the netlist follows the pins' numbers and places, so only the pin check in tests/test_views_symbol.py catches it. One run of both codes takes about 2 s of CPU.
