@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple clean
+.PHONY: all setup layout netlists views sequencer signoff test rtl-test sizing mc rc ripple clean
 
 all: signoff
 
@@ -29,6 +29,12 @@ build/netlists/unit_mirror.spice: $(SOURCES) | setup
 build/netlists/%.spice: $(SOURCES) | setup
 	$(PYTHON) -m gimstimlib.netlists $* --out $@
 
+# Views of the channel, built from its layout for [[rebuilt]] to compare with views/
+VIEWS_BUILD := build/views
+views: $(VIEWS_BUILD)/stim_channel.lef
+$(VIEWS_BUILD)/stim_channel.lef: build/gds/stim_channel.gds gimstimlib/views/lef.py | setup
+	$(PYTHON) -m gimstimlib.views.lef --gds build/gds/stim_channel.gds --out $@
+
 # Sequencer for d_cosim, compiled by Verilator through ngspice's vlnggen
 sequencer: build/dcosim/sequencer.so
 build/dcosim/sequencer.so: rtl/sequencer.v
@@ -37,7 +43,7 @@ build/dcosim/sequencer.so: rtl/sequencer.v
 	@test -f $@ || { cat build/dcosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Sign-off of everything just built
-signoff: layout netlists sequencer
+signoff: layout netlists views sequencer
 	signoff run signoff/stim_channel.toml
 
 # Tests. Pytest exits 5 when it collects nothing, which must not pass.
