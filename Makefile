@@ -29,6 +29,18 @@ build/netlists/unit_mirror.spice: $(SOURCES) | setup
 build/netlists/%.spice: $(SOURCES) | setup
 	$(PYTHON) -m gimstimlib.netlists $* --out $@
 
+# Views of the channel: the symbol and its testbench, written again and
+# netlisted, and the LEF abstract, built from the layout for [[rebuilt]]
+# to compare with views/
+VIEWS_BUILD := build/views
+views: $(VIEWS_BUILD)/stim_channel.lef | setup
+	@mkdir -p $(VIEWS_BUILD)
+	$(PYTHON) -m gimstimlib.views.symbol --out views/stim_channel.sym
+	$(PYTHON) -m gimstimlib.views.testbench --schematic views/tb_stim_channel.sch
+	$(PYTHON) -m gimstimlib.views.testbench --netlist views/tb_stim_channel.sch --out $(VIEWS_BUILD)
+$(VIEWS_BUILD)/stim_channel.lef: build/gds/stim_channel.gds gimstimlib/views/lef.py | setup
+	$(PYTHON) -m gimstimlib.views.lef --gds build/gds/stim_channel.gds --out $@
+
 # Sequencer for d_cosim, compiled by Verilator through ngspice's vlnggen
 sequencer: build/dcosim/sequencer.so
 build/dcosim/sequencer.so: rtl/sequencer.v
@@ -37,7 +49,7 @@ build/dcosim/sequencer.so: rtl/sequencer.v
 	@test -f $@ || { cat build/dcosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Sign-off of everything just built
-signoff: layout netlists sequencer
+signoff: layout netlists views sequencer
 	signoff run signoff/stim_channel.toml
 
 # Tests. Pytest exits 5 when it collects nothing, which must not pass.
@@ -94,15 +106,6 @@ ripple: layout netlists
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
-
-# Views of stim_channel for other tools. xschem netlists the symbol's
-# testbench in batch mode, and a deck beside it adds the models and schematic.
-VIEWS_BUILD := build/views
-views: | setup
-	@mkdir -p $(VIEWS_BUILD)
-	$(PYTHON) -m gimstimlib.views.symbol --out views/stim_channel.sym
-	$(PYTHON) -m gimstimlib.views.testbench --schematic views/tb_stim_channel.sch
-	$(PYTHON) -m gimstimlib.views.testbench --netlist views/tb_stim_channel.sch --out $(VIEWS_BUILD)
 
 sizing: setup
 	$(PYTHON) -m gimstimlib.sizing
