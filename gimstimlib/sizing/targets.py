@@ -27,3 +27,11 @@ SINK_TOP_MAX = 3.3
 BOTTOM_WIRING = 0.008
 RAIL_SAG_MAX = 0.050
 RAIL_BIAS_MAX = 1e-6
+
+# Quiet rail
+# The plan's filter time constant, so that a 10 ns step on vdd18 reaches the switch gates as a slow ramp
+QUIET_TIME_CONSTANT_MIN = 1e-6
+# Code pin at vdd18/2 to the MSB switch gate at half the rail, either edge
+BUFFER_DELAY_MAX = 10e-9
+# Current into the six closed switch gates under the 100 mV supply step, in LSB of 8 uA
+QUIET_DISPLACEMENT_MAX = 0.05

@@ -1,10 +1,10 @@
 # Sizing
 
-This folder holds the sizes of the cascoded 6-bit sink DAC (`SIZES` in sink_dac.py) and of the output stage with its gate rail (`BRIDGE_SIZES` in hbridge.py), and the study that derives and checks them. The schematic writer and the layout generator both read these sizes, so a change here moves schematic and layout together.
+This folder holds the sizes of the cascoded 6-bit sink DAC with its quiet rail (`SIZES` in sink_dac.py) and of the output stage with its gate rail (`BRIDGE_SIZES` in hbridge.py), and the study that derives and checks them. The schematic writer and the layout generator both read these sizes, so a change here moves schematic and layout together.
 
 ## Running the study
 
-Run `make sizing`, or `.venv/bin/python -m gimstimlib.sizing` from the repository root. It runs the sink DAC study first, the output stage second and the gate rail third, each in build/work/sizing/, and each ends with a check table of its committed sizes and the ngspice CPU time it used. The exit status is 0 only if every check of every part passes. You can pass `--part dac`, `--part output` or `--part rail` to run one part, and `--jobs 2` or `--jobs 3` to run that many decks at a time.
+Run `make sizing`, or `.venv/bin/python -m gimstimlib.sizing` from the repository root. It runs the sink DAC study first, the output stage second, the gate rail third and the quiet rail fourth, each in build/work/sizing/, and each ends with a check table of its committed sizes and the ngspice CPU time it used. The exit status is 0 only if every check of every part passes. You can pass `--part dac`, `--part output`, `--part rail` or `--part quiet` to run one part, and `--jobs 2` or `--jobs 3` to run that many decks at a time.
 
 ## Sink DAC
 
@@ -284,3 +284,113 @@ tests/test_gate_rail.py compares the sink top at tt with vgate less the switch's
 The sag has two parts. At ff_hot_high vgate settles about 75 mV low within 5 ns of the edge, once the switch's gate has taken its charge. A further dip of about 24 mV comes within 2 ns of the edge and is gone by then. The diode's sub-microampere current recovers only about 27 mV of the sag in the following microsecond.
 
 These figures come from the schematic. The capacitor's area, and the wiring of vgate in the layout, must be checked again when the layout sets them.
+
+## Quiet rail
+
+### Design
+
+The code switches of the sink DAC take their gates from buffers on vq18, a filtered copy of vdd18, instead of from the digital core's drivers. A long pfet (xqfilter) with its gate on vss conducts from vdd18 into vq18 as a resistor, and a MOS capacitor (xqcap) holds vq18. Each code bit k passes two inverters on vq18, from the pin code{k} to code{k}_b and from code{k}_b to gate{k}, which drives the code switch xs{k}. The reference switch xsref and the replica switch xrs have their gates on vq18. Without the filter, a 100 mV step with 10 ns edges on the core's rail reached the six code switch gates (205 fF) through the core's drivers and moved the output current by up to 0.30 LSB. Through the filter the step arrives as a ramp of a few microseconds.
+
+| Device | Kind | W per finger (um) | L (um) | Fingers | Instances |
+|---|---|---|---|---|---|
+| filter (xqfilter) | pfet_01v8 | 0.42 | 20.0 | 1 | 1, gate on vss, source and body on vdd18 |
+| capacitor (xqcap) | nfet_01v8 | 20.0 | 8.0 | 4 | 1, gate on vq18, source, drain and body on vss |
+| buffer n (xbn{k}a, xbn{k}b) | nfet_01v8 | 1.0 | 0.5 | 1 | 2 per bit |
+| buffer p (xbp{k}a, xbp{k}b) | pfet_01v8 | 2.0 | 0.5 | 1 | 2 per bit, body on vq18 |
+
+The layout owns the capacitor's size. The study reads it from SIZES.quiet_capacitor, so when it changes you run the study again.
+
+### Steps
+
+The quiet rail part is in quiet_rail.py, and its decks are in quiet_rail_benches.py. It makes one ngspice run per process in build/work/sizing/quiet_rail/, with an operating point and a transient at each of the process's corners of the locked limits. Run it with `make sizing` or `.venv/bin/python -m gimstimlib.sizing --part quiet`.
+
+### Definitions
+
+Each deck holds two copies of the rail's devices from SIZES on the nets of the sink_dac template: the filter, the capacitor, the twelve inverters, the six code switches, xsref and xrs. tests/test_quiet_rail.py checks these lines against the rendered schematic. Each switch's source is on its mirror drain net, held at 0.33 V by a bench source, and its drain is on its cascode source net, held at 0.34 V. These are near the full-scale levels of the headroom table, and with both held only the gate charge counts. Each code pin is driven by the inverter pair of benches/driver.sp on the copy's vdd18, as in the output stage study.
+
+| Figure | Bench |
+|---|---|
+| R | Operating point with the codes high. Two more filter devices have their drains held 10 mV below and above vq18 by bench sources, and R is 20 mV over the difference of their currents |
+| C | The capacitor's cgg at that point plus the cgg of xsref and xrs, whose gates hang on vq18 at every code |
+| tau | R times C. The check takes this figure, which leaves out the six code switch gates |
+| Gates | The six code switches' cgg at that point, closed. They hang on vq18 only while their codes are high |
+| Drop, leakage | vdd18 less vq18 at the operating point, the larger of codes low and codes high, and the filter's current with the codes high. The drop is the leakage times R |
+| Sag | The first copy's codes rise at 200 ns. The sag is vq18 at the last step before the edge less its lowest value before the codes fall at 40.2 us. It reads as no figure if gate5 never reaches 90 % of vq18 |
+| Recovery | From 200 ns until vq18 stays within 5 mV of its level before the edge. It reads none if vq18 is still outside at 40.2 us |
+| Rise, fall | From code5 crossing vdd18/2 to gate5 crossing half of vq18, at the rise at 200 ns and the fall at 40.2 us. A delay reads none if gate5 does not cross within 100 ns |
+| Slopes | The second copy's codes stay high, and its vdd18, which feeds its filter and its drivers, steps up 100 mV in 10 ns at 1 us. The slopes are the largest of vq18 and of gate5 within 5 us after the step, from the waves resampled on a 1 ns grid. The unfiltered rail's slope is 10 V/us. The gate5 slope reads as no figure if gate5 falls below 90 % of vq18 in that window |
+| I gate | The gate5 slope times the six gates' capacitance, in LSB of 8 uA, the displacement current into the DAC |
+
+The transient starts from the operating point with a largest step of 20 ns. The step's ramp is a PWL source with a knot every nanosecond, because each knot is a solver breakpoint and the steepest slope comes during the ramp. Against 0.1 ns runs at tt, ff_cold_high, ff_hot_high, ss_cold_low and sf_cold_low, the 20 ns step read the sag within 0.6 mV, the recovery within 0.04 us, the delays within 0.04 ns and the slopes within 0.2 %. The study also checks that vq18 moved by at most 0.1 mV before the edge.
+
+### Targets
+
+The limits are in targets.py. The plan sets no limit on the sag or the recovery, so the study prints them without a check.
+
+| Check | Target |
+|---|---|
+| Rail time constant, worst corner | at least 1 us |
+| Buffer delay, rising and falling, worst corner | at most 10 ns |
+| Current into the six closed gates under the 100 mV vdd18 step, worst corner | below 0.05 LSB |
+| vq18 drift before the edge, worst corner | at most 0.1 mV |
+
+### Results
+
+These figures come from `PYTHONPATH=. .venv/bin/python -m gimstimlib.sizing --part quiet --jobs 3` on the committed sizes, which took 41.3 s of ngspice CPU time. Every check passes.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Least time constant | 2.18 us (431 kOhm, 5.06 pF) | ff_cold_high |
+| Greatest time constant | 5.26 us (1059 kOhm, 4.97 pF) | ss_hot_low |
+| Largest DC drop | 65.4 uV | sf_hot_low |
+| Largest sag | 74.7 mV | ff_hot_high |
+| Longest recovery to within 5 mV | 13.81 us | ss_hot_low |
+| Longest buffer delay, rising | 1.39 ns | sf_cold_low |
+| Longest buffer delay, falling | 1.12 ns | ss_hot_low |
+| Largest vq18 slope under the step | 0.0904 V/us | sf_cold_high |
+| Largest gate5 slope under the step | 0.0874 V/us | sf_cold_high |
+| Largest current into the six gates | 0.0023 LSB | sf_cold_high |
+
+A 1 us time constant at ff_cold_high needs 2.32 pF of capacitor, about 293 um2 against the 640 um2 (5.05 pF) drawn in SIZES now. By charge sharing the sag would then about double.
+
+The same run at every corner.
+
+| Corner | vdd18 V | R kOhm | C pF | tau us | Gates fF | Drop uV | Leakage pA | Sag mV | Recovery us | Rise ns | Fall ns | vq18 V/us | gate5 V/us | I gate LSB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 686 | 5.014 | 3.44 | 204.6 | 18.4 | 26.8 | 62.7 | 9.54 | 0.82 | 0.82 | 0.0598 | 0.0576 | 0.0015 |
+| tt_cold_low | 1.62 | 771 | 5.016 | 3.87 | 204.1 | 16.0 | 20.7 | 52.9 | 10.05 | 1.17 | 0.84 | 0.0678 | 0.0649 | 0.0017 |
+| tt_cold_high | 1.98 | 473 | 5.056 | 2.39 | 207.3 | 17.5 | 37.0 | 71.2 | 6.97 | 0.60 | 0.62 | 0.0824 | 0.0797 | 0.0021 |
+| tt_hot_low | 1.62 | 934 | 4.969 | 4.64 | 201.0 | 36.7 | 39.3 | 55.5 | 12.24 | 1.03 | 1.03 | 0.0479 | 0.0461 | 0.0012 |
+| tt_hot_high | 1.98 | 640 | 5.015 | 3.21 | 205.1 | 36.3 | 56.7 | 72.8 | 9.39 | 0.70 | 0.81 | 0.0565 | 0.0546 | 0.0014 |
+| ss_cold_low | 1.62 | 869 | 5.014 | 4.36 | 203.8 | 18.0 | 20.7 | 51.8 | 11.21 | 1.28 | 0.92 | 0.0694 | 0.0664 | 0.0017 |
+| ss_cold_high | 1.98 | 513 | 5.055 | 2.59 | 207.1 | 18.6 | 36.3 | 68.5 | 7.45 | 0.65 | 0.69 | 0.0840 | 0.0812 | 0.0021 |
+| ss_hot_low | 1.62 | 1059 | 4.966 | 5.26 | 200.6 | 33.2 | 31.3 | 54.9 | 13.81 | 1.10 | 1.12 | 0.0481 | 0.0464 | 0.0012 |
+| ss_hot_high | 1.98 | 711 | 5.014 | 3.56 | 204.9 | 33.8 | 47.6 | 71.5 | 10.36 | 0.74 | 0.88 | 0.0564 | 0.0545 | 0.0014 |
+| ff_cold_low | 1.62 | 688 | 5.018 | 3.45 | 204.4 | 14.3 | 20.8 | 53.0 | 8.97 | 1.09 | 0.77 | 0.0672 | 0.0643 | 0.0016 |
+| ff_cold_high | 1.98 | 431 | 5.058 | 2.18 | 207.4 | 16.3 | 37.8 | 72.5 | 6.39 | 0.57 | 0.57 | 0.0824 | 0.0797 | 0.0021 |
+| ff_hot_low | 1.62 | 836 | 4.971 | 4.16 | 201.4 | 44.4 | 53.0 | 56.6 | 11.06 | 0.96 | 0.99 | 0.0482 | 0.0462 | 0.0012 |
+| ff_hot_high | 1.98 | 582 | 5.017 | 2.92 | 205.3 | 41.9 | 72.0 | 74.7 | 8.64 | 0.66 | 0.76 | 0.0571 | 0.0551 | 0.0014 |
+| sf_cold_low | 1.62 | 836 | 5.020 | 4.20 | 204.5 | 17.4 | 20.8 | 53.3 | 10.96 | 1.39 | 0.93 | 0.0759 | 0.0724 | 0.0019 |
+| sf_cold_high | 1.98 | 498 | 5.059 | 2.52 | 207.5 | 18.4 | 37.0 | 70.3 | 7.31 | 0.69 | 0.64 | 0.0904 | 0.0874 | 0.0023 |
+| sf_hot_low | 1.62 | 1004 | 4.973 | 4.99 | 201.5 | 65.4 | 65.1 | 56.3 | 13.26 | 1.17 | 1.03 | 0.0493 | 0.0473 | 0.0012 |
+| sf_hot_high | 1.98 | 673 | 5.019 | 3.38 | 205.3 | 56.6 | 84.1 | 73.3 | 9.92 | 0.77 | 0.80 | 0.0578 | 0.0558 | 0.0014 |
+| fs_cold_low | 1.62 | 716 | 5.012 | 3.59 | 203.6 | 14.9 | 20.7 | 52.1 | 9.24 | 1.01 | 0.82 | 0.0631 | 0.0606 | 0.0015 |
+| fs_cold_high | 1.98 | 451 | 5.054 | 2.28 | 207.0 | 16.7 | 37.0 | 69.7 | 6.58 | 0.57 | 0.62 | 0.0777 | 0.0753 | 0.0019 |
+| fs_hot_low | 1.62 | 874 | 4.964 | 4.34 | 200.4 | 25.0 | 28.6 | 54.7 | 11.35 | 0.92 | 1.10 | 0.0472 | 0.0454 | 0.0011 |
+| fs_hot_high | 1.98 | 609 | 5.012 | 3.05 | 204.8 | 27.6 | 45.4 | 71.8 | 8.89 | 0.64 | 0.83 | 0.0558 | 0.0539 | 0.0014 |
+| sf_cold_split | 1.62 | 836 | 5.020 | 4.20 | 204.5 | 17.4 | 20.8 | 53.3 | 10.96 | 1.39 | 0.93 | 0.0759 | 0.0724 | 0.0019 |
+| fs_cold_split | 1.62 | 716 | 5.012 | 3.59 | 203.6 | 14.9 | 20.7 | 52.1 | 9.24 | 1.01 | 0.82 | 0.0631 | 0.0606 | 0.0015 |
+
+tests/test_quiet_rail.py compares the time constant at tt with a hand figure. R is the square law's triode resistance 1/(k' W/L (Vsg - |Vt|)), with the drawn W/L, k' from the model card's u0 and toxe, and |Vt| from the model's operating point with the drain at vq18. C is the drawn W L of the capacitor and of xsref and xrs times Cox from toxe. Its run gave 2.73 us against 3.44 us. The square law reads R as 513 kOhm against 686 kOhm, because it leaves out the fall of the mobility under the vertical field at a 0.91 V overdrive. W L Cox reads 5.34 pF against 5.01 pF. The test also compares R with 1/gds at the same point, 685 kOhm.
+
+### The sag in the pulse
+
+The sequencer closes all six code switches at the start of each phase and opens them at its end. At each phase start the six gates take their charge from xqcap, and vq18 falls by 52 mV to 75 mV within about 7 ns. It then climbs back through the filter with the rail's time constant and is within 5 mV again 6.4 us to 13.8 us after the edge, in the first tenth of the 160 us phase. The closed gates follow vq18, so for those microseconds the switches have up to 75 mV less gate drive than later in the phase. The climb puts a displacement current into the closed gates. By hand, the sag over tau gives at most 0.033 V/us (ff_cold_high), or about 7 nA (0.001 LSB) into the 207 fF of gates. The gates' charge itself comes from xqcap and vdd18 and does not pass through the sink.
+
+Both phases see the same sag. The switches open at the end of each phase, and vq18 recovers within 14 us of the 100 us interphase, so the anodic phase starts from the same settled rail as the cathodic phase. This study does not simulate the sag's effect on the output current.
+
+### Notes
+
+About half of the largest slope under the step comes during the 10 ns ramp itself. The code pins follow the stepped rail and couple into vq18 through the first inverters. With the drivers on a steady rail, the largest slope at tt was 0.028 V/us, the step over tau.
+
+These figures come from the schematic. The capacitor's size and the wiring of vq18 and the gate nets in the layout must be checked again when the layout sets them.
