@@ -297,7 +297,7 @@ The code switches of the sink DAC take their gates from buffers on vq18, a filte
 | Device | Kind | W per finger (um) | L (um) | Fingers | Instances |
 |---|---|---|---|---|---|
 | filter (xqfilter) | pfet_01v8 | 0.42 | 20.0 | 1 | 1, gate on vss, source and body on vdd18 |
-| capacitor (xqcap) | nfet_01v8 | 20.0 | 8.0 | 4 | 1, gate on vq18, source, drain and body on vss |
+| capacitor (xqcap) | nfet_01v8 | 9.25 | 13.5 | 8 | 1, gate on vq18, source, drain and body on vss |
 | buffer n (xbn{k}a, xbn{k}b) | nfet_01v8 | 1.0 | 0.5 | 1 | 2 per bit |
 | buffer p (xbp{k}a, xbp{k}b) | pfet_01v8 | 2.0 | 0.5 | 1 | 2 per bit, body on vq18 |
 
@@ -339,58 +339,58 @@ The limits are in targets.py. The plan sets no limit on the sag or the recovery,
 
 ### Results
 
-These figures come from `PYTHONPATH=. .venv/bin/python -m gimstimlib.sizing --part quiet --jobs 3` on the committed sizes, which took 41.3 s of ngspice CPU time. Every check passes.
+These figures come from `PYTHONPATH=. .venv/bin/python -m gimstimlib.sizing --part quiet --jobs 3` on the committed sizes, which took 42.2 s of ngspice CPU time, with the capacitor that the layout draws (999 um2). Every check passes.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Least time constant | 2.18 us (431 kOhm, 5.06 pF) | ff_cold_high |
-| Greatest time constant | 5.26 us (1059 kOhm, 4.97 pF) | ss_hot_low |
+| Least time constant | 3.40 us (431 kOhm, 7.899 pF) | ff_cold_high |
+| Greatest time constant | 8.21 us (1059 kOhm, 7.756 pF) | ss_hot_low |
 | Largest DC drop | 65.4 uV | sf_hot_low |
-| Largest sag | 74.7 mV | ff_hot_high |
-| Longest recovery to within 5 mV | 13.81 us | ss_hot_low |
-| Longest buffer delay, rising | 1.39 ns | sf_cold_low |
-| Longest buffer delay, falling | 1.12 ns | ss_hot_low |
-| Largest vq18 slope under the step | 0.0904 V/us | sf_cold_high |
-| Largest gate5 slope under the step | 0.0874 V/us | sf_cold_high |
-| Largest current into the six gates | 0.0023 LSB | sf_cold_high |
+| Largest sag | 49.2 mV | ff_hot_high |
+| Longest recovery to within 5 mV | 17.25 us | ss_hot_low |
+| Longest buffer delay, rising | 1.37 ns | sf_cold_low |
+| Longest buffer delay, falling | 1.11 ns | ss_hot_low |
+| Largest vq18 slope under the step | 0.0596 V/us | sf_cold_high |
+| Largest gate5 slope under the step | 0.0576 V/us | sf_cold_high |
+| Largest current into the six gates | 0.0015 LSB | sf_cold_high |
 
-A 1 us time constant at ff_cold_high needs 2.32 pF of capacitor, about 293 um2 against the 640 um2 (5.05 pF) drawn in SIZES now. By charge sharing the sag would then about double.
+A 1 us time constant at ff_cold_high needs 2.32 pF of capacitor, about 293 um2 against the 999 um2 (7.89 pF) drawn now. By charge sharing the sag would then be about three times larger.
 
 The same run at every corner.
 
 | Corner | vdd18 V | R kOhm | C pF | tau us | Gates fF | Drop uV | Leakage pA | Sag mV | Recovery us | Rise ns | Fall ns | vq18 V/us | gate5 V/us | I gate LSB |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 686 | 5.014 | 3.44 | 204.6 | 18.4 | 26.8 | 62.7 | 9.54 | 0.82 | 0.82 | 0.0598 | 0.0576 | 0.0015 |
-| tt_cold_low | 1.62 | 771 | 5.016 | 3.87 | 204.1 | 16.0 | 20.7 | 52.9 | 10.05 | 1.17 | 0.84 | 0.0678 | 0.0649 | 0.0017 |
-| tt_cold_high | 1.98 | 473 | 5.056 | 2.39 | 207.3 | 17.5 | 37.0 | 71.2 | 6.97 | 0.60 | 0.62 | 0.0824 | 0.0797 | 0.0021 |
-| tt_hot_low | 1.62 | 934 | 4.969 | 4.64 | 201.0 | 36.7 | 39.3 | 55.5 | 12.24 | 1.03 | 1.03 | 0.0479 | 0.0461 | 0.0012 |
-| tt_hot_high | 1.98 | 640 | 5.015 | 3.21 | 205.1 | 36.3 | 56.7 | 72.8 | 9.39 | 0.70 | 0.81 | 0.0565 | 0.0546 | 0.0014 |
-| ss_cold_low | 1.62 | 869 | 5.014 | 4.36 | 203.8 | 18.0 | 20.7 | 51.8 | 11.21 | 1.28 | 0.92 | 0.0694 | 0.0664 | 0.0017 |
-| ss_cold_high | 1.98 | 513 | 5.055 | 2.59 | 207.1 | 18.6 | 36.3 | 68.5 | 7.45 | 0.65 | 0.69 | 0.0840 | 0.0812 | 0.0021 |
-| ss_hot_low | 1.62 | 1059 | 4.966 | 5.26 | 200.6 | 33.2 | 31.3 | 54.9 | 13.81 | 1.10 | 1.12 | 0.0481 | 0.0464 | 0.0012 |
-| ss_hot_high | 1.98 | 711 | 5.014 | 3.56 | 204.9 | 33.8 | 47.6 | 71.5 | 10.36 | 0.74 | 0.88 | 0.0564 | 0.0545 | 0.0014 |
-| ff_cold_low | 1.62 | 688 | 5.018 | 3.45 | 204.4 | 14.3 | 20.8 | 53.0 | 8.97 | 1.09 | 0.77 | 0.0672 | 0.0643 | 0.0016 |
-| ff_cold_high | 1.98 | 431 | 5.058 | 2.18 | 207.4 | 16.3 | 37.8 | 72.5 | 6.39 | 0.57 | 0.57 | 0.0824 | 0.0797 | 0.0021 |
-| ff_hot_low | 1.62 | 836 | 4.971 | 4.16 | 201.4 | 44.4 | 53.0 | 56.6 | 11.06 | 0.96 | 0.99 | 0.0482 | 0.0462 | 0.0012 |
-| ff_hot_high | 1.98 | 582 | 5.017 | 2.92 | 205.3 | 41.9 | 72.0 | 74.7 | 8.64 | 0.66 | 0.76 | 0.0571 | 0.0551 | 0.0014 |
-| sf_cold_low | 1.62 | 836 | 5.020 | 4.20 | 204.5 | 17.4 | 20.8 | 53.3 | 10.96 | 1.39 | 0.93 | 0.0759 | 0.0724 | 0.0019 |
-| sf_cold_high | 1.98 | 498 | 5.059 | 2.52 | 207.5 | 18.4 | 37.0 | 70.3 | 7.31 | 0.69 | 0.64 | 0.0904 | 0.0874 | 0.0023 |
-| sf_hot_low | 1.62 | 1004 | 4.973 | 4.99 | 201.5 | 65.4 | 65.1 | 56.3 | 13.26 | 1.17 | 1.03 | 0.0493 | 0.0473 | 0.0012 |
-| sf_hot_high | 1.98 | 673 | 5.019 | 3.38 | 205.3 | 56.6 | 84.1 | 73.3 | 9.92 | 0.77 | 0.80 | 0.0578 | 0.0558 | 0.0014 |
-| fs_cold_low | 1.62 | 716 | 5.012 | 3.59 | 203.6 | 14.9 | 20.7 | 52.1 | 9.24 | 1.01 | 0.82 | 0.0631 | 0.0606 | 0.0015 |
-| fs_cold_high | 1.98 | 451 | 5.054 | 2.28 | 207.0 | 16.7 | 37.0 | 69.7 | 6.58 | 0.57 | 0.62 | 0.0777 | 0.0753 | 0.0019 |
-| fs_hot_low | 1.62 | 874 | 4.964 | 4.34 | 200.4 | 25.0 | 28.6 | 54.7 | 11.35 | 0.92 | 1.10 | 0.0472 | 0.0454 | 0.0011 |
-| fs_hot_high | 1.98 | 609 | 5.012 | 3.05 | 204.8 | 27.6 | 45.4 | 71.8 | 8.89 | 0.64 | 0.83 | 0.0558 | 0.0539 | 0.0014 |
-| sf_cold_split | 1.62 | 836 | 5.020 | 4.20 | 204.5 | 17.4 | 20.8 | 53.3 | 10.96 | 1.39 | 0.93 | 0.0759 | 0.0724 | 0.0019 |
-| fs_cold_split | 1.62 | 716 | 5.012 | 3.59 | 203.6 | 14.9 | 20.7 | 52.1 | 9.24 | 1.01 | 0.82 | 0.0631 | 0.0606 | 0.0015 |
+| tt | 1.8 | 686 | 7.830 | 5.37 | 204.6 | 18.4 | 26.8 | 41.2 | 12.05 | 0.82 | 0.81 | 0.0393 | 0.0379 | 0.0010 |
+| tt_cold_low | 1.62 | 771 | 7.834 | 6.04 | 204.1 | 16.0 | 20.7 | 34.8 | 12.50 | 1.15 | 0.83 | 0.0446 | 0.0427 | 0.0011 |
+| tt_cold_high | 1.98 | 473 | 7.897 | 3.74 | 207.3 | 17.5 | 37.0 | 46.9 | 8.89 | 0.60 | 0.61 | 0.0542 | 0.0525 | 0.0014 |
+| tt_hot_low | 1.62 | 934 | 7.760 | 7.25 | 201.0 | 36.7 | 39.3 | 36.5 | 15.31 | 1.03 | 1.01 | 0.0315 | 0.0303 | 0.0008 |
+| tt_hot_high | 1.98 | 640 | 7.833 | 5.01 | 205.1 | 36.3 | 56.7 | 47.9 | 12.00 | 0.70 | 0.80 | 0.0372 | 0.0359 | 0.0009 |
+| ss_cold_low | 1.62 | 869 | 7.831 | 6.81 | 203.8 | 18.0 | 20.7 | 34.0 | 13.92 | 1.26 | 0.91 | 0.0457 | 0.0437 | 0.0011 |
+| ss_cold_high | 1.98 | 513 | 7.895 | 4.05 | 207.1 | 18.6 | 36.3 | 45.1 | 9.47 | 0.65 | 0.68 | 0.0553 | 0.0535 | 0.0014 |
+| ss_hot_low | 1.62 | 1059 | 7.756 | 8.21 | 200.6 | 33.2 | 31.3 | 36.1 | 17.25 | 1.09 | 1.11 | 0.0316 | 0.0305 | 0.0008 |
+| ss_hot_high | 1.98 | 711 | 7.831 | 5.57 | 204.9 | 33.8 | 47.6 | 47.0 | 13.23 | 0.74 | 0.87 | 0.0371 | 0.0358 | 0.0009 |
+| ff_cold_low | 1.62 | 688 | 7.838 | 5.39 | 204.4 | 14.3 | 20.8 | 34.9 | 11.16 | 1.07 | 0.76 | 0.0442 | 0.0423 | 0.0011 |
+| ff_cold_high | 1.98 | 431 | 7.899 | 3.40 | 207.4 | 16.3 | 37.8 | 47.7 | 8.16 | 0.57 | 0.57 | 0.0543 | 0.0525 | 0.0014 |
+| ff_hot_low | 1.62 | 836 | 7.764 | 6.49 | 201.4 | 44.4 | 53.0 | 37.2 | 13.85 | 0.96 | 0.98 | 0.0317 | 0.0304 | 0.0008 |
+| ff_hot_high | 1.98 | 582 | 7.836 | 4.56 | 205.3 | 41.9 | 72.0 | 49.2 | 11.06 | 0.66 | 0.75 | 0.0376 | 0.0362 | 0.0009 |
+| sf_cold_low | 1.62 | 836 | 7.840 | 6.55 | 204.5 | 17.4 | 20.8 | 35.1 | 13.64 | 1.37 | 0.91 | 0.0500 | 0.0477 | 0.0012 |
+| sf_cold_high | 1.98 | 498 | 7.901 | 3.93 | 207.5 | 18.4 | 37.0 | 46.2 | 9.32 | 0.68 | 0.64 | 0.0596 | 0.0576 | 0.0015 |
+| sf_hot_low | 1.62 | 1004 | 7.767 | 7.80 | 201.5 | 65.4 | 65.1 | 37.0 | 16.60 | 1.16 | 1.01 | 0.0324 | 0.0311 | 0.0008 |
+| sf_hot_high | 1.98 | 673 | 7.838 | 5.28 | 205.3 | 56.6 | 84.1 | 48.2 | 12.68 | 0.77 | 0.79 | 0.0381 | 0.0367 | 0.0009 |
+| fs_cold_low | 1.62 | 716 | 7.828 | 5.61 | 203.6 | 14.9 | 20.7 | 34.3 | 11.48 | 0.99 | 0.81 | 0.0415 | 0.0399 | 0.0010 |
+| fs_cold_high | 1.98 | 451 | 7.893 | 3.56 | 207.0 | 16.7 | 37.0 | 45.8 | 8.38 | 0.56 | 0.62 | 0.0511 | 0.0495 | 0.0013 |
+| fs_hot_low | 1.62 | 874 | 7.753 | 6.77 | 200.4 | 25.0 | 28.6 | 36.0 | 14.18 | 0.92 | 1.09 | 0.0310 | 0.0298 | 0.0007 |
+| fs_hot_high | 1.98 | 609 | 7.828 | 4.77 | 204.8 | 27.6 | 45.4 | 47.2 | 11.35 | 0.64 | 0.82 | 0.0367 | 0.0354 | 0.0009 |
+| sf_cold_split | 1.62 | 836 | 7.840 | 6.55 | 204.5 | 17.4 | 20.8 | 35.1 | 13.64 | 1.37 | 0.91 | 0.0500 | 0.0477 | 0.0012 |
+| fs_cold_split | 1.62 | 716 | 7.828 | 5.61 | 203.6 | 14.9 | 20.7 | 34.3 | 11.48 | 0.99 | 0.81 | 0.0415 | 0.0399 | 0.0010 |
 
 tests/test_quiet_rail.py compares the time constant at tt with a hand figure. R is the square law's triode resistance 1/(k' W/L (Vsg - |Vt|)), with the drawn W/L, k' from the model card's u0 and toxe, and |Vt| from the model's operating point with the drain at vq18. C is the drawn W L of the capacitor and of xsref and xrs times Cox from toxe. Its run gave 2.73 us against 3.44 us. The square law reads R as 513 kOhm against 686 kOhm, because it leaves out the fall of the mobility under the vertical field at a 0.91 V overdrive. W L Cox reads 5.34 pF against 5.01 pF. The test also compares R with 1/gds at the same point, 685 kOhm.
 
 ### The sag in the pulse
 
-The sequencer closes all six code switches at the start of each phase and opens them at its end. At each phase start the six gates take their charge from xqcap, and vq18 falls by 52 mV to 75 mV within about 7 ns. It then climbs back through the filter with the rail's time constant and is within 5 mV again 6.4 us to 13.8 us after the edge, in the first tenth of the 160 us phase. The closed gates follow vq18, so for those microseconds the switches have up to 75 mV less gate drive than later in the phase. The climb puts a displacement current into the closed gates. By hand, the sag over tau gives at most 0.033 V/us (ff_cold_high), or about 7 nA (0.001 LSB) into the 207 fF of gates. The gates' charge itself comes from xqcap and vdd18 and does not pass through the sink.
+The sequencer closes all six code switches at the start of each phase and opens them at its end. At each phase start the six gates take their charge from xqcap, and vq18 falls by 34 mV to 49 mV within about 7 ns. It then climbs back through the filter with the rail's time constant and is within 5 mV again 8.2 us to 17.2 us after the edge, in the first ninth of the 160 us phase. The closed gates follow vq18, so for those microseconds the switches have up to 49 mV less gate drive than later in the phase. The climb puts a displacement current into the closed gates. By hand, the sag over tau gives at most 0.014 V/us, or about 3 nA (0.0004 LSB) into the 207 fF of gates. The gates' charge itself comes from xqcap and vdd18 and does not pass through the sink.
 
-Both phases see the same sag. The switches open at the end of each phase, and vq18 recovers within 14 us of the 100 us interphase, so the anodic phase starts from the same settled rail as the cathodic phase. This study does not simulate the sag's effect on the output current.
+Both phases see the same sag. The switches open at the end of each phase, and vq18 recovers within 17 us of the 100 us interphase, so the anodic phase starts from the same settled rail as the cathodic phase. This study does not simulate the sag's effect on the output current. The charge bench on the extracted channel includes it, and its charge mismatch reads at most 0.0020 % (fs_hot_low) in the `signoff run` at aef52af, as before the quiet rail.
 
 ### Notes
 
