@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple clean
+.PHONY: all setup layout netlists sequencer views signoff test rtl-test sizing mc rc ripple clean
 
 all: signoff
 
@@ -36,12 +36,18 @@ build/dcosim/sequencer.so: rtl/sequencer.v
 	cd build/dcosim && ngspice -b vlnggen ../../rtl/sequencer.v > vlnggen.log 2>&1
 	@test -f $@ || { cat build/dcosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
+# Views of the channel. Every simulation of signoff loads the compiled model.
+views: build/views/stim_channel.osdi
+build/views/stim_channel.osdi: views/stim_channel.va
+	mkdir -p build/views
+	openvaf $< -o $@
+
 # Sign-off of everything just built
-signoff: layout netlists sequencer
+signoff: layout netlists sequencer views
 	signoff run signoff/stim_channel.toml
 
 # Tests. Pytest exits 5 when it collects nothing, which must not pass.
-test: netlists sequencer
+test: netlists sequencer views
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
@@ -57,7 +63,7 @@ MC_TT_SAMPLES := 200
 MC_CORNER_SAMPLES := 50
 MC_CORNERS := ss_hot_low ff_cold_high sf_cold_split fs_cold_low
 MC_NETLIST := $(if $(EXTRACTED),,--schematic)$(if $(JOBS), -j $(JOBS))
-mc: netlists sequencer $(if $(EXTRACTED),layout)
+mc: netlists sequencer views $(if $(EXTRACTED),layout)
 	@for bench in $(MC_BENCHES); do \
 	    echo "== make mc: $$bench at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
 	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST) \
@@ -72,7 +78,7 @@ mc: netlists sequencer $(if $(EXTRACTED),layout)
 # Each channel bench once at tt with the channel's wiring resistance, beside
 # the capacitance-only run that signs it off, outside CI
 RC_BENCHES := compliance quiescent charge
-rc: layout netlists sequencer
+rc: layout netlists sequencer views
 	@mkdir -p build/rc
 	@for bench in $(RC_BENCHES); do \
 	    echo "== make rc: $$bench at tt, capacitance only"; \
@@ -90,7 +96,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 RIPPLE_CORNERS := tt $(MC_CORNERS) fs_cold_high ff_hot_high
-ripple: layout netlists
+ripple: layout netlists views
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(if $(JOBS),-j $(JOBS)) --out build/ripple

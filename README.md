@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout, renders every schematic and compiles the sequencer for d_cosim into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC, then of the output stage and then of the bottom switches' gate rail. It exits with an error, because the rail's sag check (56.5 mV at ff_hot_high against the plan's 50 mV) fails, as gimstimlib/sizing/README.md explains. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt, at the four corners of `make mc` and at fs_cold_high and ff_hot_high, where the supply steps are worst, outside CI, because one run takes about a minute of CPU. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC, then of the output stage and then of the bottom switches' gate rail. It exits with an error, because the rail's sag check (56.5 mV at ff_hot_high against the plan's 50 mV) fails, as gimstimlib/sizing/README.md explains. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt, at the four corners of `make mc` and at fs_cold_high and ff_hot_high, where the supply steps are worst, outside CI, because one run takes about a minute of CPU. `make views` compiles the behavioural model views/stim_channel.va into build/views/stim_channel.osdi, which `make` and `make test` do first. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 
@@ -24,6 +24,7 @@ The project needs these tools on the PATH, with sky130A under `$PDK_ROOT`.
 | netgen | LVS, called by signoff |
 | KLayout | DRC deck, called by signoff |
 | ngspice 45 | Benches and the sizing study |
+| OpenVAF | Compiles the channel's behavioural Verilog-A model for ngspice's OSDI, which every simulation of signoff loads |
 | Python 3.11 | numpy, scipy, jinja2, spicelib, klayout and pytest, installed from PyPI by `make` |
 | Icarus Verilog, Verilator | Testbenches and lint of the phase sequencer, run by `make test`. Verilator also compiles the sequencer for ngspice's d_cosim through the vlnggen script that ships with ngspice. `.ci/run` installs both with apt-get where they are missing |
 
@@ -40,6 +41,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | gimstimlib/sizing/ | Sizes of the sink DAC, the output stage and its gate rail, and the study that derives and checks them |
 | gimstimlib/checks/ | The project's own checks, described in gimstimlib/checks/README.md. They run as post scripts: the DAC model check after the DNL bench, the compliance figures after the compliance bench, the charge cross-check after the charge and residual benches, and the supply figures after the supply and ripple benches. The guard-ring and bias-shield rules run as two command benches, on sink_dac and on stim_channel |
 | rtl/ | Verilog of the phase sequencer, described in rtl/README.md |
+| views/ | stim_channel.va, the channel's behavioural Verilog-A model, fitted at tt. The model bench runs it beside the extracted channel |
 | benches/ | ngspice decks that signoff runs. Every channel bench includes channel.sp (the channel with its supplies, reference source, input drivers and electrode meter, each rail on a disturbance node that the bench ties to ground or drives) and, where it needs them, loads.sp (the two electrode loads) and sequencer.sp (the sequencer under d_cosim) |
 | signoff/ | stim_channel.toml, the locked specification and the pending list |
 | doc/ | Design review table |
