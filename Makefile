@@ -30,16 +30,20 @@ build/netlists/%.spice: $(SOURCES) | setup
 	$(PYTHON) -m gimstimlib.netlists $* --out $@
 
 # Views of the channel: the symbol and its testbench, written again and
-# netlisted, and the LEF abstract, built from the layout for [[rebuilt]]
-# to compare with views/
+# netlisted, the LEF abstract, built from the layout for [[rebuilt]] to
+# compare with views/, and the compiled model, which every simulation of
+# signoff loads
 VIEWS_BUILD := build/views
-views: $(VIEWS_BUILD)/stim_channel.lef | setup
+views: $(VIEWS_BUILD)/stim_channel.lef $(VIEWS_BUILD)/stim_channel.osdi | setup
 	@mkdir -p $(VIEWS_BUILD)
 	$(PYTHON) -m gimstimlib.views.symbol --out views/stim_channel.sym
 	$(PYTHON) -m gimstimlib.views.testbench --schematic views/tb_stim_channel.sch
 	$(PYTHON) -m gimstimlib.views.testbench --netlist views/tb_stim_channel.sch --out $(VIEWS_BUILD)
 $(VIEWS_BUILD)/stim_channel.lef: build/gds/stim_channel.gds gimstimlib/views/lef.py | setup
 	$(PYTHON) -m gimstimlib.views.lef --gds build/gds/stim_channel.gds --out $@
+$(VIEWS_BUILD)/stim_channel.osdi: views/stim_channel.va
+	@mkdir -p $(VIEWS_BUILD)
+	openvaf $< -o $@
 
 # Sequencer for d_cosim, compiled by Verilator through ngspice's vlnggen
 sequencer: build/dcosim/sequencer.so
@@ -53,7 +57,7 @@ signoff: layout netlists views sequencer
 	signoff run signoff/stim_channel.toml
 
 # Tests. Pytest exits 5 when it collects nothing, which must not pass.
-test: netlists sequencer
+test: netlists sequencer views
 	$(PYTHON) -m pytest -q -rxs; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
@@ -69,7 +73,7 @@ MC_TT_SAMPLES := 200
 MC_CORNER_SAMPLES := 50
 MC_CORNERS := ss_hot_low ff_cold_high sf_cold_split fs_cold_low
 MC_NETLIST := $(if $(EXTRACTED),,--schematic)$(if $(JOBS), -j $(JOBS))
-mc: netlists sequencer $(if $(EXTRACTED),layout)
+mc: netlists sequencer views $(if $(EXTRACTED),layout)
 	@for bench in $(MC_BENCHES); do \
 	    echo "== make mc: $$bench at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
 	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST) \
@@ -84,7 +88,7 @@ mc: netlists sequencer $(if $(EXTRACTED),layout)
 # Each channel bench once at tt with the channel's wiring resistance, beside
 # the capacitance-only run that signs it off, outside CI
 RC_BENCHES := compliance quiescent charge
-rc: layout netlists sequencer
+rc: layout netlists sequencer views
 	@mkdir -p build/rc
 	@for bench in $(RC_BENCHES); do \
 	    echo "== make rc: $$bench at tt, capacitance only"; \
@@ -102,7 +106,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 RIPPLE_CORNERS := tt $(MC_CORNERS) fs_cold_high ff_hot_high
-ripple: layout netlists
+ripple: layout netlists views
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
