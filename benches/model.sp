@@ -9,7 +9,13 @@ vquiet18 disturb18 0 0
 * The Verilog-A model on the channel's own code and enable pins, with its
 * own reference source, meter and load. signoff loads the compiled model
 * from build/views/stim_channel.osdi through [spice] osdi.
-.model stim_channel_model stim_channel
+* The model's switch resistances default to the bridge bench's, whose hbridge
+* extraction holds the wiring's resistance. The channel that signoff runs here
+* holds capacitance only, so the model takes that netlist's own switch drops
+* at tt from the compliance run, 25.696 mV on the top path and 20.523 mV on
+* the bottom path at 504.85 uA: without this the bridge's wiring (about 6 mV
+* at tt) would read as a model error.
+.model stim_channel_model stim_channel ron_top_e1=50.90 ron_top_e2=50.90 ron_bot_e1=40.65 ron_bot_e2=40.65
 nmodel model_e1 model_e2 code5 code4 code3 code2 code1 code0 top_e1 top_e2 bot_e1 bot_e2
 + model_iref vdd5 vdd18 vss stim_channel_model
 imodel_ref 0 model_iref 8u

@@ -15,7 +15,8 @@
 //   Supply steps: no current flows from vdd5 or vdd18 but the electrode
 //   current, and a step on either rail does not reach the sink current.
 //   Impact ionisation: the current does not rise where the cascodes' drain
-//   voltage is high, and the sink node is not held down by the gate rail.
+//   voltage is high. The gate rail's hold on the sink node is the compliance
+//   run's sink top at tt, whatever the supply.
 //   The off-delay of the phase edges: the same lag gives 4.6 ns, where the
 //   bridge run reads 1.8 ns.
 
@@ -58,7 +59,10 @@ module stim_channel(e1, e2, code5, code4, code3, code2, code1, code0,
 
     // Closed switches, drop over electrode current in the bridge run at tt:
     // top_e1 31.697 mV, top_e2 31.715 mV, bot_e1 30.563 mV, bot_e2 31.004 mV
-    // at 503.26 uA anodic and 502.5 uA cathodic
+    // at 503.26 uA anodic and 502.5 uA cathodic. That run's hbridge holds the
+    // wiring's resistance; the model bench compares the model with the
+    // capacitance-only channel and sets that netlist's own 50.90 ohm and
+    // 40.65 ohm instead.
     parameter real ron_top_e1 = 62.98 from (0:inf);
     parameter real ron_top_e2 = 63.11 from (0:inf);
     parameter real ron_bot_e1 = 60.82 from (0:inf);
