@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, the findings of the review of the channel assembly and the channel benches, and what the channel benches found themselves. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
+This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, the findings of the review of the channel assembly and the channel benches, the findings of the review of the design steps and the hand-over views that have been built, and what the channel benches found themselves. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -188,6 +188,12 @@ Review of the design steps
      - A 1/4 um pfet diode at 300 nA drops 1.233 V at ff, -40 C and 1.073 V at ff, 85 C. With 504 uA, vdd5 at 5.5 V and a 60 um bottom switch the sink tops out at 2.94 V and 3.14 V, so a rail sized to 3.1 V at ff_cold_high puts ff_hot_high near 3.3 V.
      - The rail is sized against ff_hot_high for the sink top and ss_hot_low for the drop. The bias chain's current follows vdd18 and the process, which deepens the drop at ff and eases it at ss.
      - The rail table of ``python -m gimstimlib.sizing --part rail`` (sink top 3.091 V at ff_hot_high on the schematic, 2.845 V at ff_cold_high) and the compliance bench's sink_top_v on the extracted channel, 3.093 V at ff_hot_high in the ``signoff run`` at d0321a8, against the own row sink_top at 3.5 V.
+   * - 22
+     - The symbol's testbench could not fail for a reversed code bus or swapped electrodes
+     - minor
+     - Code 63 is 111111 in either bit order, and swapping e1 and e2 keeps the charge's magnitude, so "80.64 nC within 1 %" passes both.
+     - The testbench views/tb_stim_channel.sch runs codes 1 and 32 (1.28 nC and 40.96 nC per cathodic phase) and checks the current's direction at e1.
+     - tests/test_views_symbol.py netlists the testbench with xschem in batch mode and runs it on the channel's schematic at tt: 1.2826 nC and 41.0453 nC (+0.20 % and +0.21 %), with the current from e2 through the load into e1. A copy of the symbol with code0 and code5 exchanged reads 41.05 nC at code 1 and 1.28 nC at code 32, one with e1 and e2 exchanged reads -1.28 nC and -41.05 nC, and both fail the charge check and the pin-order test. Exchanging two pins' names alone changes no net, so only the pin-order test catches it.
 
 Findings of the channel benches
 -------------------------------
