@@ -5,9 +5,15 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple views clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple datasheet views clean
 
 all: signoff
+
+# Each run of signoff below writes run-info.txt into its output folder with
+# the make command, the commit and the dates, which the datasheet names
+RECORD := $(PYTHON) -m gimstimlib.runinfo
+JOBS_OPTION := $(if $(JOBS), -j $(JOBS))
+JOBS_WORD := $(if $(JOBS), JOBS=$(JOBS))
 
 # Python environment
 setup: .venv/done
@@ -52,9 +58,10 @@ build/dcosim/sequencer.so: rtl/sequencer.v
 	cd build/dcosim && ngspice -b vlnggen ../../rtl/sequencer.v > vlnggen.log 2>&1
 	@test -f $@ || { cat build/dcosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
-# Sign-off of everything just built
+# Sign-off of everything just built, on every core unless you pass JOBS=N
 signoff: layout netlists views sequencer
-	signoff run signoff/stim_channel.toml
+	$(RECORD) build/signoff/stim_channel --command "make signoff$(JOBS_WORD)" -- \
+	    signoff run signoff/stim_channel.toml$(JOBS_OPTION)
 
 # Tests. Pytest exits 5 when it collects nothing, which must not pass.
 test: netlists sequencer views
@@ -72,15 +79,18 @@ MC_BENCHES := dnl charge
 MC_TT_SAMPLES := 200
 MC_CORNER_SAMPLES := 50
 MC_CORNERS := ss_hot_low ff_cold_high sf_cold_split fs_cold_low
-MC_NETLIST := $(if $(EXTRACTED),,--schematic)$(if $(JOBS), -j $(JOBS))
+MC_NETLIST := $(if $(EXTRACTED),,--schematic)$(JOBS_OPTION)
+MC_COMMAND := make mc$(if $(EXTRACTED), EXTRACTED=$(EXTRACTED))$(JOBS_WORD)
 mc: netlists sequencer views $(if $(EXTRACTED),layout)
 	@for bench in $(MC_BENCHES); do \
 	    echo "== make mc: $$bench at tt, $(MC_TT_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
-	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST) \
+	    $(RECORD) build/mc/$$bench.tt --command "$(MC_COMMAND)" -- \
+	        signoff sim signoff/stim_channel.toml $$bench --corner tt --samples $(MC_TT_SAMPLES) $(MC_NETLIST) \
 	        --out build/mc/$$bench.tt || exit 1; \
 	    for corner in $(MC_CORNERS); do \
 	        echo "== make mc: $$bench at $$corner, $(MC_CORNER_SAMPLES) samples, $(if $(EXTRACTED),extracted netlist,schematic)"; \
-	        signoff sim signoff/stim_channel.toml $$bench --corner $$corner --samples $(MC_CORNER_SAMPLES) \
+	        $(RECORD) build/mc/$$bench.$$corner --command "$(MC_COMMAND)" -- \
+	            signoff sim signoff/stim_channel.toml $$bench --corner $$corner --samples $(MC_CORNER_SAMPLES) \
 	            $(MC_NETLIST) --out build/mc/$$bench.$$corner || exit 1; \
 	    done; \
 	done
@@ -92,10 +102,12 @@ rc: layout netlists sequencer views
 	@mkdir -p build/rc
 	@for bench in $(RC_BENCHES); do \
 	    echo "== make rc: $$bench at tt, capacitance only"; \
-	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 --out build/rc/$$bench.c \
+	    $(RECORD) build/rc/$$bench.c --command "make rc" -- \
+	        signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 --out build/rc/$$bench.c \
 	        > build/rc/$$bench.c.txt || exit 1; \
 	    echo "== make rc: $$bench at tt, with wiring resistance"; \
-	    signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 -D channel_parasitics=rc -D solver_options=klu \
+	    $(RECORD) build/rc/$$bench.rc --command "make rc" -- \
+	        signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 -D channel_parasitics=rc -D solver_options=klu \
 	        --out build/rc/$$bench.rc > build/rc/$$bench.rc.txt || exit 1; \
 	    $(PYTHON) -m gimstimlib.compare $$bench build/rc/$$bench.c.txt build/rc/$$bench.rc.txt || exit 1; \
 	done
@@ -108,8 +120,9 @@ space := $(empty) $(empty)
 RIPPLE_CORNERS := tt $(MC_CORNERS) fs_cold_high ff_hot_high
 ripple: layout netlists views
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
-	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
-	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
+	$(RECORD) build/ripple --command "make ripple$(JOBS_WORD)" -- \
+	    signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
+	    $(JOBS_OPTION) --out build/ripple
 
 sizing: setup
 	$(PYTHON) -m gimstimlib.sizing
