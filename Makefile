@@ -124,6 +124,14 @@ ripple: layout netlists views
 	    signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(JOBS_OPTION) --out build/ripple
 
+# Datasheet from the runs of make signoff, mc, rc, ripple and crossings in
+# build/, which it does not start. NO_CROSSINGS=1 writes it without the
+# crossings run, and the datasheet then says that they were not run.
+datasheet: | setup
+	$(PYTHON) -m gimstimlib.datasheet --out doc/datasheet.md --plots doc/datasheet \
+	    --signoff build/signoff/stim_channel --mc build/mc --rc build/rc --ripple build/ripple \
+	    --crossings build/crossings --crossings-report doc/crossings.md$(if $(NO_CROSSINGS), --no-crossings)
+
 sizing: setup
 	$(PYTHON) -m gimstimlib.sizing
 

@@ -1,0 +1,3 @@
+# Crossings study
+
+A trimmed report of the datasheet cases.
