@@ -27,6 +27,7 @@ MC_BENCHES = ["dnl", "charge"]
 MC_FIGURES = {"dnl": ["lsb_ua", "fs_ua", "dnl_max", "dnl_min", "inl_max", "inl_min"],
               "charge": ["q_cathodic_nc", "q_anodic_nc", "mismatch_pct", "cathodic_ua", "anodic_ua"]}
 RC_BENCHES = ["compliance", "quiescent", "charge"]
+RC_LEFT_OUT = ["cpu_s"]
 RIPPLE_FIGURES = ["ripple_vdd5_100khz_lsb", "ripple_vdd5_1mhz_lsb", "ripple_vdd5_10mhz_lsb",
                   "ripple_vdd18_100khz_lsb", "ripple_vdd18_1mhz_lsb", "ripple_vdd18_10mhz_lsb", "ripple_lsb"]
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
@@ -35,6 +36,8 @@ FULL_SCALE_CODE = 63
 LOADS = {"3k7": 3.7e3, "10k": 10e3}
 PLOT_SIZE = (6.0, 4.0)
 PLOT_DPI = 100
+PLOT_COLOURS = 64
+EDGE_US = 2
 
 VIEWS = [("stim_channel.sym", "xschem symbol", "gimstimlib.views.symbol"),
          ("tb_stim_channel.sch", "xschem testbench, one cathodic phase at codes 1 and 32", "gimstimlib.views.testbench"),
@@ -188,7 +191,7 @@ def stamp(text):
 
 
 def read_run(label, folder, exits=(0,)):
-    """The run record of a folder; a missing record or a failed run names the run."""
+    """The run record of a folder. A missing record or a failed run raises an error that names the run."""
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"the {label} run is missing: no folder {folder}")
@@ -308,7 +311,7 @@ def summarise(row, values, typical_corner):
 
 
 def check_coverage(config, values, path):
-    """Every row at each of its corners, or with each of its samples; no value of an unknown row."""
+    """Each row's values by row, requiring every row at each of its corners or with each of its samples."""
     known = {row.name for row in config.rows}
     unknown = sorted({value.row for value in values} - known)
     if unknown:
@@ -440,10 +443,18 @@ def new_plot(rows=1):
 
 
 def save_plot(figure, path, run):
+    """Write the figure with its run in the corner, as a PNG of PLOT_COLOURS colours.
+
+    Forty translucent curves drawn with antialiasing gave 160 kB in full
+    colour, and the palette brings each plot down to a few tens of kB.
+    """
     from matplotlib import pyplot
+    from PIL import Image
     figure.text(0.99, 0.005, run.footer(), ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=PLOT_DPI, metadata={"Software": None})
+    figure.canvas.draw()
+    image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba(), "raw", "RGBA", 0, 1)
+    image.convert("RGB").quantize(colors=PLOT_COLOURS).save(path, optimize=True)
     pyplot.close(figure)
 
 
@@ -488,8 +499,9 @@ def plot_dnl_inl(run, values, plots):
         save_plot(figure, plots / f"{name}.png", run)
         made.append(Plot(f"{name}.png", f"{label} against code, {len(curves)} mismatch samples at tt", run,
                          "spec/dnl/tt_sample_*/dnl_currents.txt",
-                         f"The DNL bench writes each code's current; the plot applies the bench's endpoint fit, "
-                         f"and each sample's largest DNL equals its value in values.csv within 1e-6 LSB."))
+                         "The DNL bench writes each code's current, and the plot applies the bench's endpoint fit "
+                         "from code 0 to code 63. Each sample's largest DNL equals its value in values.csv within "
+                         "1e-6 LSB."))
     return made
 
 
@@ -593,16 +605,24 @@ def plot_residual(run, plots):
     folder, data = load_waveform(run, "residual", "charge_10k.txt", "residual")
     shorting_end = printed_figures([folder / "run.log"], ["shorting_end_10k_us"], f"{run.label} run")["shorting_end_10k_us"]
     anodic_end = crossing_time(data["time"], data["bottom_e2"], max(data["bottom_e2"]) / 2, falling=True)
+    shorting_start = anodic_end * 1e6 + 1
     voltage = electrode_voltage(data, LOADS["10k"])
-    keep = [index for index, time in enumerate(data["time"]) if time >= anodic_end + 0.5e-6]
+    time = [t * 1e6 for t in data["time"]]
+    keep = [index for index, t in enumerate(time) if t >= anodic_end * 1e6 + 0.5]
+
+    # Scale to the decay, leaving out the switching edges at both ends of the window
+    quiet = [index for index in keep if all(abs(time[index] - edge) > EDGE_US for edge in (shorting_start, shorting_end))]
+    levels = [voltage[i] * 1e3 for i in quiet] + [data["capacitor"][i] * 1e3 for i in quiet]
+    margin = 0.1 * (max(levels) - min(levels)) or 0.01
+
     figure, (axis,) = new_plot()
-    axis.plot([data["time"][i] * 1e6 for i in keep], [voltage[i] * 1e3 for i in keep], linewidth=1, label="e1 less e2")
-    axis.plot([data["time"][i] * 1e6 for i in keep], [data["capacitor"][i] * 1e3 for i in keep], linewidth=1,
-              label="load capacitor")
-    axis.axvspan(anodic_end * 1e6 + 1, shorting_end, color="0.85", label="shorting window")
+    axis.plot([time[i] for i in keep], [voltage[i] * 1e3 for i in keep], linewidth=1, label="e1 less e2")
+    axis.plot([time[i] for i in keep], [data["capacitor"][i] * 1e3 for i in keep], linewidth=1, label="load capacitor")
+    axis.axvspan(shorting_start, shorting_end, color="0.9", label="shorting window")
     axis.axvline(shorting_end + 50, color="0.4", linestyle="--", linewidth=0.8, label="residual read, 50 us after")
+    axis.set_ylim(min(levels) - margin, max(levels) + margin)
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("electrode voltage (mV)")
+    axis.set_ylabel("voltage (mV)")
     axis.set_title("Residual after one pulse into 10 kOhm, 100 nF and 10 MOhm")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
@@ -610,10 +630,11 @@ def plot_residual(run, plots):
     return Plot("residual.png", "Electrode voltage from the end of the anodic phase through the shorting window, "
                 "10 kOhm load at tt", run, "spec/residual/tt/charge_10k.txt and run.log",
                 "While the top switches short the electrodes, e1 less e2 stays near zero and the load capacitor "
-                "discharges through the series resistor, and once every switch is open the electrodes show what "
-                "is left on it. The residual bench writes a waveform only for its 10 kOhm analysis (code 32), so "
-                "the 3.7 kOhm load's decay is not plotted. The window starts 1 us after the anodic enables fall and ends where the bench "
-                f"prints shorting_end_10k_us ({shorting_end:.4g} us).")
+                "discharges through the series resistor. Once every switch is open the electrodes show what is left "
+                "on it. The window starts 1 us after the anodic enables fall and ends where the bench prints "
+                f"shorting_end_10k_us ({shorting_end:.6g} us). The switching spikes within {EDGE_US:g} us of either "
+                "end run off the scale. The residual bench writes a waveform only for its 10 kOhm analysis "
+                "(code 32), so the 3.7 kOhm load's decay is not plotted.")
 
 
 # Runs of make mc, make rc, make ripple and make crossings
@@ -635,6 +656,11 @@ def run_option(run, option):
     return words[words.index(option) + 1]
 
 
+def corner_order(corner):
+    """The corners of make mc in its order, then any other in name order."""
+    return (EXTREME_CORNERS.index(corner), "") if corner in EXTREME_CORNERS else (len(EXTREME_CORNERS), corner)
+
+
 def spread(numbers):
     return {"mean": statistics.fmean(numbers), "sigma": statistics.stdev(numbers) if len(numbers) > 1 else 0.0,
             "least": min(numbers), "greatest": max(numbers)}
@@ -649,7 +675,7 @@ def read_mc(folder, config):
     sample_rows = {row.name: row for row in config.rows if row.samples}
     for bench in MC_BENCHES:
         corners = sorted((path.name.split(".", 1)[1] for path in folder.glob(f"{bench}.*") if path.is_dir()),
-                         key=lambda corner: (corner != "tt", corner))
+                         key=corner_order)
         if "tt" not in corners:
             raise DatasheetError(f"the make mc run is missing: no folder {folder}/{bench}.tt")
         for corner in corners:
@@ -858,7 +884,7 @@ def write_markdown(inputs, plots, link_folder):
         run_rows.append(("Crossings", "crossings not run", "", "", ""))
     lines += markdown_table(["Run", "Command", "Commit", "Date", "Folder"], run_rows)
     verdict, checks, _ = inputs.report
-    lines += ["", f"The signoff run ended with SIGNOFF {verdict}. Its checks:", ""]
+    lines += ["", f"The signoff run ended with SIGNOFF {verdict}, with these checks.", ""]
     lines += markdown_table(["Check", "Status"], list(checks.items()))
     lines += [""]
 
@@ -959,11 +985,13 @@ def write_markdown(inputs, plots, link_folder):
     # Wiring resistance
     lines += ["## Wiring resistance", "",
               "`make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, "
-              "beside the capacitance-only extraction that signs the channel off.", ""]
+              "beside the capacitance-only extraction that signs the channel off. The table gives every figure "
+              "that the benches print except their CPU time.", ""]
     rows = []
     for bench, label, _, _, figures in inputs.rc:
         for name, first, second, difference in figures:
-            rows.append((bench, label, name, first, second, difference))
+            if name not in RC_LEFT_OUT:
+                rows.append((bench, label, name, first, second, difference))
     lines += markdown_table(["Bench", "Run", "Figure", "Capacitance only", "Wiring resistance", "Difference"], rows)
     lines += ["", f"Made by {rc_last.caption()}, in {rc_last.folder.parent}.", ""]
 
@@ -991,20 +1019,21 @@ def write_markdown(inputs, plots, link_folder):
             rows.append((name, row.limit, number(value.value), value.where, number(summary.worst.value),
                          summary.worst.where, "met" if row.meets(value.value) else "not met", row.unit))
         lines += ["The crossings study runs the channel's benches at corners that the lock does not hold. Each row's "
-                  f"worst over the crossings stands beside its worst over the locked corners; "
+                  "worst over the crossings stands beside its worst over the locked corners, and "
                   f"{inputs.crossings_report.as_posix()} gives every figure.", ""]
         lines += markdown_table(["Row", "Limit", "Worst of the crossings", "Crossing", "Worst of the lock", "Corner",
                                  "Crossings against the limit", "Unit"], rows)
         lines += ["", f"Made by {crossing_run.caption()}, in {crossing_run.folder}.", ""]
     else:
-        lines += ["The crossings were not run for this datasheet: crossings not run. `make datasheet` without "
-                  "--no-crossings requires the run of `make crossings`.", ""]
+        lines += ["Crossings not run. This datasheet was written with --no-crossings, without the run of "
+                  "`make crossings`, so it gives no figure at the corners that the lock does not hold.", ""]
 
     # Area
     area = next(s for s in inputs.summaries if s.row.figure == "stim_channel.area_um2")
     width, height = inputs.lef_size
-    cell_areas = [(name.removesuffix(".area_um2"), f"{value:.0f}") for name, value in inputs.report[2].items()
-                  if name.removesuffix(".area_um2") in ("stim_channel", "sink_dac", "hbridge")]
+    cells = ["stim_channel", "sink_dac", "hbridge"]
+    cell_areas = [(cell, f"{inputs.report[2][f'{cell}.area_um2']:.0f}") for cell in cells
+                  if f"{cell}.area_um2" in inputs.report[2]]
     outline = width * height
     same = ("the same box" if abs(outline - area.worst.value) < 1
             else f"{outline:.0f} um2, {outline - area.worst.value:+.0f} um2 from the row's figure")
@@ -1023,8 +1052,6 @@ def write_markdown(inputs, plots, link_folder):
     lines += ["## Not met or not built", "",
               "Every row of signoff/pending, quoted, is an item that is not met or not built yet.", ""]
     lines += markdown_table(["Item", "Reason"], [(f"`{key}`", reason) for key, reason in inputs.pending])
-    if not inputs.crossings:
-        lines += ["", "The crossings study was not run for this datasheet."]
     return "\n".join(lines) + "\n"
 
 

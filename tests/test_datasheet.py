@@ -233,3 +233,16 @@ def test_garbled_run_record_fails(tmp_path):
     with pytest.raises(runinfo.RunInfoError, match="not a run record line"):
         runinfo.read(tmp_path)
 
+
+
+def test_committed_datasheet_names_its_runs_and_links_small_plots():
+    path = ROOT / "doc" / "datasheet.md"
+    text = path.read_text()
+    assert "CI does not repeat these runs" in text.split("\n\n")[1]
+    links = re.findall(r"!\[[^\]]*\]\((datasheet/[\w.]+\.png)\)", text)
+    assert sorted(Path(link).name for link in links) == sorted(PLOTS)
+    for link in links:
+        width, height = png_size(path.parent / link)
+        assert (width, height) == (600, 400)
+        assert (path.parent / link).stat().st_size < 100_000
+    assert text.count("Made by `make signoff") == len(PLOTS)

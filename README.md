@@ -25,7 +25,7 @@ The project needs these tools on the PATH, with sky130A under `$PDK_ROOT`.
 | KLayout | DRC deck, called by signoff |
 | ngspice 45 | Benches and the sizing study |
 | OpenVAF | Compiles the channel's behavioural Verilog-A model for ngspice's OSDI, which every simulation of signoff loads |
-| Python 3.11 | numpy, scipy, jinja2, spicelib, klayout, matplotlib and pytest, installed from PyPI by `make` |
+| Python 3.11 | numpy, scipy, jinja2, spicelib, klayout, matplotlib, Pillow and pytest, installed from PyPI by `make` |
 | Icarus Verilog, Verilator | Testbenches and lint of the phase sequencer, run by `make test`. Verilator also compiles the sequencer for ngspice's d_cosim through the vlnggen script that ships with ngspice. `.ci/run` installs both with apt-get where they are missing |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which holds every row, cell and fault not built or not met yet with its reason.
