@@ -40,7 +40,8 @@ PLOT_COLOURS = 64
 EDGE_US = 2
 
 VIEWS = [("stim_channel.sym", "xschem symbol", "gimstimlib.views.symbol"),
-         ("tb_stim_channel.sch", "xschem testbench, one cathodic phase at codes 1 and 32", "gimstimlib.views.testbench"),
+         ("tb_stim_channel.sch", "xschem testbench, one cathodic phase at codes 1 and 32",
+          "gimstimlib.views.testbench"),
          ("stim_channel.lef", "LEF abstract of the signed-off layout", "gimstimlib.views.lef"),
          ("stim_channel.va", "behavioural Verilog-A model, fitted at tt", "written by hand, compiled by OpenVAF")]
 
@@ -209,7 +210,8 @@ def read_crossings_record(folder):
     """The record that make crossings writes before its simulations, build/crossings/run.json."""
     path = Path(folder) / "run.json"
     if not path.is_file():
-        raise DatasheetError(f"the make crossings run is missing: no {path} (run make crossings, or pass --no-crossings)")
+        raise DatasheetError(f"the make crossings run is missing: no {path} "
+                             "(run make crossings, or pass --no-crossings)")
     try:
         record = json.loads(path.read_text())
         return Run("make crossings", Path(folder), str(record["command"]), str(record["command"]),
@@ -467,9 +469,15 @@ class Plot:
     note: str
 
 
-def plot_dnl_inl(run, values, plots):
-    """DNL and INL against code for every mismatch sample of the DNL bench."""
+def plot_dnl_inl(run, values, inl_values, plots):
+    """DNL and INL against code for every mismatch sample of the DNL bench.
+
+    values are the samples' largest DNL and inl_values their largest INL,
+    which the currents must give again. inl_values may be empty where the
+    configuration has no such row.
+    """
     samples = sorted(values, key=lambda value: value.sample)
+    inl_by_sample = {value.where: value.value for value in inl_values}
     curves = []
     for value in samples:
         folder = bench_folder(run, "dnl", value.where)
@@ -482,8 +490,14 @@ def plot_dnl_inl(run, values, plots):
         if not math.isclose(max(dnl), value.value, abs_tol=1e-6):
             raise DatasheetError(f"{folder}/dnl_currents.txt gives a largest DNL of {max(dnl):.6g} LSB, "
                                  f"values.csv {value.value:.6g} LSB for {value.where}")
+        if inl_values and not math.isclose(max(inl), inl_by_sample.get(value.where, math.nan), abs_tol=1e-6):
+            raise DatasheetError(f"{folder}/dnl_currents.txt gives a largest INL of {max(inl):.6g} LSB, "
+                                 f"values.csv {inl_by_sample.get(value.where, 'nothing')} for {value.where}")
         curves.append((dnl, inl))
 
+    checked = {"dnl": "Each sample's largest DNL equals its value in values.csv within 1e-6 LSB.",
+               "inl": ("Each sample's largest INL equals its value in values.csv within 1e-6 LSB." if inl_values
+                       else "values.csv holds no largest INL of the samples to compare with.")}
     made = []
     for name, index, label in (("dnl", 0, "DNL"), ("inl", 1, "INL")):
         figure, (axis,) = new_plot()
@@ -500,8 +514,7 @@ def plot_dnl_inl(run, values, plots):
         made.append(Plot(f"{name}.png", f"{label} against code, {len(curves)} mismatch samples at tt", run,
                          "spec/dnl/tt_sample_*/dnl_currents.txt",
                          "The DNL bench writes each code's current, and the plot applies the bench's endpoint fit "
-                         "from code 0 to code 63. Each sample's largest DNL equals its value in values.csv within "
-                         "1e-6 LSB."))
+                         f"from code 0 to code 63. {checked[name]}"))
     return made
 
 
@@ -598,12 +611,14 @@ def plot_supply_steps(run, worst_corner, plots):
                 "The current is shown from 20 us, 1 us before the first step, as its change from its value there in "
                 "LSBs of that value divided by 63. The steps are vdd18 with 10 ns edges at 21 us and 41 us, vdd5 with "
                 "100 ns edges at 61 us and 81 us, and vdd5 with 10 ns edges at 101 us and 121 us."
-                + (f" {worst_corner} is the corner where the row of the step deviation is worst." if worst_corner != "tt" else ""))
+                + (f" {worst_corner} is the corner where the row of the step deviation is worst."
+                   if worst_corner != "tt" else ""))
 
 
 def plot_residual(run, plots):
     folder, data = load_waveform(run, "residual", "charge_10k.txt", "residual")
-    shorting_end = printed_figures([folder / "run.log"], ["shorting_end_10k_us"], f"{run.label} run")["shorting_end_10k_us"]
+    printed = printed_figures([folder / "run.log"], ["shorting_end_10k_us"], f"{run.label} run")
+    shorting_end = printed["shorting_end_10k_us"]
     anodic_end = crossing_time(data["time"], data["bottom_e2"], max(data["bottom_e2"]) / 2, falling=True)
     shorting_start = anodic_end * 1e6 + 1
     voltage = electrode_voltage(data, LOADS["10k"])
@@ -611,7 +626,8 @@ def plot_residual(run, plots):
     keep = [index for index, t in enumerate(time) if t >= anodic_end * 1e6 + 0.5]
 
     # Scale to the decay, leaving out the switching edges at both ends of the window
-    quiet = [index for index in keep if all(abs(time[index] - edge) > EDGE_US for edge in (shorting_start, shorting_end))]
+    quiet = [index for index in keep
+             if all(abs(time[index] - edge) > EDGE_US for edge in (shorting_start, shorting_end))]
     levels = [voltage[i] * 1e3 for i in quiet] + [data["capacitor"][i] * 1e3 for i in quiet]
     margin = 0.1 * (max(levels) - min(levels)) or 0.01
 
@@ -854,10 +870,10 @@ def write_markdown(inputs, plots, link_folder):
     config, signoff = inputs.config, inputs.signoff
     lines = ["# stim_channel datasheet", "",
              "This datasheet is a record of the named runs below, written from their output folders by "
-             "`make datasheet` (gimstimlib/datasheet.py). CI does not repeat these runs, because their inputs are large "
-             "run folders in build/ that are not committed. Each table and figure names the run that made it, with "
-             "its command, the commit of the tree that ran it and the date it finished. To bring the datasheet up to "
-             "date, you repeat the runs and `make datasheet`.", ""]
+             "`make datasheet` (gimstimlib/datasheet.py). CI does not repeat these runs, because their inputs are "
+             "large run folders in build/ that are not committed. Each table and figure names the run that made it, "
+             "with its command, the commit of the tree that ran it and the date it finished or started. To bring the "
+             "datasheet up to date, you repeat the runs and `make datasheet`.", ""]
 
     # Runs
     lines += ["## Runs", ""]
@@ -966,7 +982,8 @@ def write_markdown(inputs, plots, link_folder):
                 rows.append((item.bench, item.corner, item.samples, name, number(figures["mean"]),
                              number(figures["sigma"]), number(figures["least"]), number(figures["greatest"])))
         lines += markdown_table(["Bench", "Corner", "Samples", "Figure", "Mean", "Sigma", "Least", "Greatest"], rows)
-        lines += ["", "The table below holds each row over mismatch samples against the samples of every corner of the run.", ""]
+        lines += ["", "The table below holds each row over mismatch samples against the samples of every corner "
+                  "of the run.", ""]
         rows = []
         for row in [row for row in config.rows if row.samples]:
             found = [(item, item.rows[row.name]) for item in inputs.mc if row.name in item.rows]
@@ -1141,10 +1158,12 @@ def main(argv=None):
         # Draw the plots
         args.plots.mkdir(parents=True, exist_ok=True)
         sample_rows = [row for row in config.rows if row.samples and row.figure == "dnl.dnl_max"]
+        inl_rows = [row for row in config.rows if row.samples and row.figure == "dnl.inl_max"]
         supply_rows = [summary for summary in summaries if summary.row.figure == "supply.step_dev_lsb"]
         if not sample_rows or not supply_rows:
             raise DatasheetError(f"{args.config}: no row of dnl.dnl_max over samples, or none of supply.step_dev_lsb")
-        plots = plot_dnl_inl(signoff, grouped[sample_rows[0].name], args.plots)
+        plots = plot_dnl_inl(signoff, grouped[sample_rows[0].name], grouped[inl_rows[0].name] if inl_rows else [],
+                             args.plots)
         plots.append(plot_compliance(signoff, args.plots))
         plots += plot_pulses(signoff, args.plots)
         plots.append(plot_supply_steps(signoff, supply_rows[0].worst.corner, args.plots))

@@ -138,7 +138,8 @@ def test_values_with_one_corner_missing_fail(case):
     assert "no value of row supply_step at sf_cold_split" in result.stderr
 
 
-@pytest.mark.parametrize("garble", ["dnl_max,tt,0.0O12,LSB,layout", "dnl_max,tt,0.0012,LSB", "dnl_max,tt,nan,LSB,layout"])
+@pytest.mark.parametrize("garble", ["dnl_max,tt,0.0O12,LSB,layout", "dnl_max,tt,0.0012,LSB",
+                                    "dnl_max,tt,nan,LSB,layout"])
 def test_values_with_a_garbled_line_fail(case, garble):
     path = case / "signoff" / "spec" / "values.csv"
     text = path.read_text().replace("dnl_max,tt,0.0012,LSB,layout", garble)
@@ -211,11 +212,22 @@ def test_currents_that_disagree_with_the_values_fail(case):
     path = case / "signoff" / "spec" / "values.csv"
     path.write_text(path.read_text().replace("dnl_max_mc,tt sample 1,0.1,", "dnl_max_mc,tt sample 1,0.2,"))
     table = case / "signoff" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| 0.1 | LSB | tt sample 1 | 0.05 | 0.1 |",
-                                               "| 0.2 | LSB | tt sample 1 | 0.05 | 0.2 |"))
+    line = "| largest DNL, mismatch samples | at most 0.5 | {0} | LSB | tt sample 1 | 0.05 | {0} | met |"
+    table.write_text(table.read_text().replace(line.format("0.1"), line.format("0.2")))
     result = generate(case)
     assert result.returncode == 1
     assert "gives a largest DNL of 0.1 LSB, values.csv 0.2 LSB" in result.stderr
+
+
+def test_currents_that_disagree_with_the_largest_inl_fail(case):
+    path = case / "signoff" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("inl_max_mc,tt sample 2,0.05,", "inl_max_mc,tt sample 2,0.06,"))
+    table = case / "signoff" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 0.1 | LSB | tt sample 1 | 0.05 | 0.1 | met (stretch) |",
+                                               "| 0.1 | LSB | tt sample 1 | 0.06 | 0.1 | met (stretch) |"))
+    result = generate(case)
+    assert result.returncode == 1
+    assert "gives a largest INL of 0.05 LSB, values.csv 0.06 for tt sample 2" in result.stderr
 
 
 def test_run_record_round_trip(tmp_path):

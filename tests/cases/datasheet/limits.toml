@@ -76,6 +76,15 @@ unit = "LSB"
 about = "unfiltered output current deviation under 100 mV steps"
 
 [[spec]]
+name = "inl_max_mc"
+figure = "dnl.inl_max"
+max = 0.5
+unit = "LSB"
+about = "largest INL, mismatch samples"
+samples = 2
+stretch = true
+
+[[spec]]
 name = "area"
 figure = "stim_channel.area_um2"
 max = 100000

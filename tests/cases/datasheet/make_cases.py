@@ -4,7 +4,6 @@
 # make ripple and make crossings. Run it again to write them anew.
 
 import json
-import math
 import shutil
 import sys
 from pathlib import Path
@@ -92,6 +91,15 @@ unit = "LSB"
 about = "unfiltered output current deviation under 100 mV steps"
 
 [[spec]]
+name = "inl_max_mc"
+figure = "dnl.inl_max"
+max = 0.5
+unit = "LSB"
+about = "largest INL, mismatch samples"
+samples = 2
+stretch = true
+
+[[spec]]
 name = "area"
 figure = "stim_channel.area_um2"
 max = 100000
@@ -144,6 +152,8 @@ VALUES = [
     ("supply_step", "ff_cold_high", 0.07, "LSB", "layout"),
     ("supply_step", "sf_cold_split", 0.05, "LSB", "layout"),
     ("supply_step", "fs_cold_low", 0.055, "LSB", "layout"),
+    ("inl_max_mc", "tt sample 1", 0.1, "LSB", "layout"),
+    ("inl_max_mc", "tt sample 2", 0.05, "LSB", "layout"),
     ("area", "the bounding box of stim_channel", 39626.89875, "um2", "layout"),
     ("sink_top", "tt", 2.48, "V", "layout"),
     ("sink_top", "ss_hot_low", 2.21, "V", "layout"),
@@ -161,6 +171,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | largest DNL, mismatch samples | at most 0.5 | 0.1 | LSB | tt sample 1 | 0.05 | 0.1 | met |
 | charge mismatch, mismatch samples | at most 1 | 0.034 | % | tt sample 2 | 0.021 | 0.034 | met |
 | unfiltered output current deviation under 100 mV steps | at most 0.5 | 0.07 | LSB | ff_cold_high | 0.048 | 0.07 | met |
+| largest INL, mismatch samples | at most 0.5 | 0.1 | LSB | tt sample 1 | 0.05 | 0.1 | met (stretch) |
 | channel bounding box | at most 100000 | 39627 | um2 | the bounding box of stim_channel | 39627 | 39627 | met (stretch) |
 | highest sink-node voltage of the compliance sweep | at most 3.5 | 3.02 | V | sf_cold_split | 2.21 | 3.02 | met |
 | cathodic sink current above half its value | at least 159, at most 161 | 159.9 | us | ss_hot_low | 159.9 | 160 | met |
@@ -288,8 +299,9 @@ def write_mc(root):
         record(folder, "make mc JOBS=3", f"signoff sim signoff/stim_channel.toml {bench} --corner tt --samples 2 "
                                          f"--schematic -j 3 --out build/mc/{bench}.tt")
         found = figures[bench]
-        values = [(rows[bench], f"tt sample {sample}", found["dnl_max" if bench == "dnl" else "mismatch_pct"][sample - 1],
-                   "LSB" if bench == "dnl" else "%", "schematic") for sample in (1, 2)]
+        figure, unit = ("dnl_max", "LSB") if bench == "dnl" else ("mismatch_pct", "%")
+        values = [(rows[bench], f"tt sample {sample}", found[figure][sample - 1], unit, "schematic")
+                  for sample in (1, 2)]
         (folder / "spec").mkdir(parents=True, exist_ok=True)
         (folder / "spec" / "values.csv").write_text(values_csv(values))
         for sample in (1, 2):

@@ -1,6 +1,6 @@
 # stim_channel datasheet
 
-This datasheet is a record of the named runs below, written from their output folders by `make datasheet` (gimstimlib/datasheet.py). CI does not repeat these runs, because their inputs are large run folders in build/ that are not committed. Each table and figure names the run that made it, with its command, the commit of the tree that ran it and the date it finished. To bring the datasheet up to date, you repeat the runs and `make datasheet`.
+This datasheet is a record of the named runs below, written from their output folders by `make datasheet` (gimstimlib/datasheet.py). CI does not repeat these runs, because their inputs are large run folders in build/ that are not committed. Each table and figure names the run that made it, with its command, the commit of the tree that ran it and the date it finished or started. To bring the datasheet up to date, you repeat the runs and `make datasheet`.
 
 ## Runs
 
@@ -158,7 +158,7 @@ The project's own rows are in signoff/stim_channel.toml. They hold parts of the 
 
 ![INL against code, 40 mismatch samples at tt](datasheet/inl.png)
 
-*INL against code, 40 mismatch samples at tt.* The DNL bench writes each code's current, and the plot applies the bench's endpoint fit from code 0 to code 63. Each sample's largest DNL equals its value in values.csv within 1e-6 LSB. Made by `make signoff JOBS=3` at d01d1ac, finished 2026-12-21 13:52 UTC, from spec/dnl/tt_sample_*/dnl_currents.txt in build/signoff/stim_channel.
+*INL against code, 40 mismatch samples at tt.* The DNL bench writes each code's current, and the plot applies the bench's endpoint fit from code 0 to code 63. Each sample's largest INL equals its value in values.csv within 1e-6 LSB. Made by `make signoff JOBS=3` at d01d1ac, finished 2026-12-21 13:52 UTC, from spec/dnl/tt_sample_*/dnl_currents.txt in build/signoff/stim_channel.
 
 ## Compliance
 
