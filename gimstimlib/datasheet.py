@@ -784,7 +784,7 @@ def read_crossings(folder, report, config):
             worst[name] = max(found, key=lambda value: rows[name].severity(value.value))
     if not worst:
         raise DatasheetError(f"{folder}: the crossing runs hold no value")
-    return run, worst
+    return run, {name: worst[name] for name in rows if name in worst}
 
 
 # Pins, area, pending
