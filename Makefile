@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := tap_ring nwell_ring matched_pair bias_route mirror_array sink_dac level_shifter switch_quad hbridge stim_channel
 SOURCES := $(shell find gimstimlib -name '*.py' -o -name '*.j2')
 
-.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple views clean
+.PHONY: all setup layout netlists sequencer signoff test rtl-test sizing mc rc ripple crossings views clean
 
 all: signoff
 
@@ -110,6 +110,24 @@ ripple: layout netlists views
 	@echo "== make ripple: ripple bench at $(RIPPLE_CORNERS)"
 	signoff sim signoff/stim_channel.toml ripple --corner $(subst $(space),$(comma),$(RIPPLE_CORNERS)) \
 	    $(if $(JOBS),-j $(JOBS)) --out build/ripple
+
+# Crossings study, outside CI: the DNL, bridge and channel benches at the
+# corners of signoff/crossings.toml that the locked limits do not hold, then
+# the report doc/crossings.md beside the locked corners' values of the last
+# `make signoff` in this tree. signoff sim exits 1 when a crossing misses a
+# row, so every bench runs and the report judges the rows, failing where one
+# has no value at a corner.
+CROSSINGS_BENCHES := dnl bridge compliance quiescent charge supply residual
+crossings: layout netlists sequencer views
+	@corners=$$($(PYTHON) -m gimstimlib.crossings corners) || { echo "$$corners"; exit 1; }; \
+	$(PYTHON) -m gimstimlib.crossings stamp $(if $(JOBS),--jobs $(JOBS)) || exit 1; \
+	for bench in $(CROSSINGS_BENCHES); do \
+	    echo "== make crossings: $$bench at $$corners"; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corners --samples 0 $(if $(JOBS),-j $(JOBS)) \
+	        --out build/crossings/$$bench; status=$$?; \
+	    if [ $$status -ne 0 ]; then echo "== make crossings: signoff sim of $$bench exited $$status"; fi; \
+	done; \
+	$(PYTHON) -m gimstimlib.crossings report
 
 sizing: setup
 	$(PYTHON) -m gimstimlib.sizing
