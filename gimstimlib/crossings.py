@@ -18,7 +18,7 @@ RUNS = Path("build/crossings")
 LOCKED = Path("build/signoff/stim_channel/spec/values.csv")
 REPORT = Path("doc/crossings.md")
 HEADER = ["row", "where", "value", "unit", "netlist"]
-CONDITIONS = ("process", "vdd", "temp", "res", "cap", "params")
+CONDITIONS = ("process", "vdd", "temp", "res", "cap")
 
 
 class StudyError(Exception):
@@ -97,7 +97,13 @@ def entries(path):
 
 
 def conditions(entry):
-    return tuple(repr(entry.get(key, "typ" if key in ("res", "cap") else None)) for key in CONDITIONS)
+    """A corner's process, supplies, temperature and passives, with numbers compared as numbers."""
+    def plain(value):
+        return float(value) if isinstance(value, (int, float)) else value
+
+    found = {key: plain(entry.get(key, "typ" if key in ("res", "cap") else None)) for key in CONDITIONS}
+    found["params"] = tuple(sorted((name, plain(value)) for name, value in entry.get("params", {}).items()))
+    return tuple(sorted(found.items()))
 
 
 def study(config=CONFIG, benches=BENCHES):

@@ -210,10 +210,15 @@ def test_crossing_without_a_value_fails(project):
     print(error.value)
 
 
-def test_crossing_that_repeats_a_locked_corner_fails(project):
+@pytest.mark.parametrize("copy", [("vdd = 1.98", "vdd = 1.62", "ss_hot_low"),
+                                  ('process = "ss"\nvdd = 1.98\ntemp = 85\nparams = {vdd5 = 4.5}',
+                                   'process = "tt"\nvdd = 1.8\ntemp = 27\nparams = {vdd5 = 5}', "tt")])
+def test_crossing_that_repeats_a_locked_corner_fails(project, copy):
     config = project / "crossings.toml"
-    config.write_text(config.read_text().replace("vdd = 1.98", "vdd = 1.62"))
-    with pytest.raises(crossings.StudyError, match="repeats locked corner ss_hot_low") as error:
+    text = config.read_text()
+    assert copy[0] in text
+    config.write_text(text.replace(copy[0], copy[1]))
+    with pytest.raises(crossings.StudyError, match=f"repeats locked corner {copy[2]}$") as error:
         crossings.study(config, benches=("dnl",))
     print(error.value)
 
