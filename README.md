@@ -11,7 +11,7 @@ You need two commands on a fresh machine. Both create the Python environment in 
 | `make` | Draws every layout, renders every schematic and compiles the sequencer for d_cosim into build/, then runs `signoff run signoff/stim_channel.toml` |
 | `make test` | Runs the pytest suite in tests/ |
 
-`make sizing` prints the sizing study of the sink DAC, then of the output stage, of the bottom switches' gate rail and of the code switches' quiet rail. It exits with an error, because the rail's sag check (56.5 mV at ff_hot_high against the plan's 50 mV) fails, as gimstimlib/sizing/README.md explains. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt, at the four corners of `make mc` and at fs_cold_high and ff_hot_high, where the supply steps are worst, outside CI, because one run takes about a minute of CPU. `make crossings` runs the DNL, bridge, compliance, quiescent, charge, supply and residual benches through `signoff sim` at the 26 corners of signoff/crossings.toml that the locked limits do not hold (the split supplies, and ss and ff with res and cap both low and both high), outside CI, and writes doc/crossings.md, which sets each row's worst crossing beside its worst locked corner from the last `make` in the same tree. `make views` writes the channel's xschem symbol and testbench again, netlists the testbench with xschem in batch mode writes the LEF abstract from the layout and compiles the behavioural model views/stim_channel.va with OpenVAF, all into build/views/. `make` and `make test` run it first, because every simulation of signoff loads the compiled model, and the sign-off's rebuilt check holds the committed LEF equal to the new one. `make signoff`, `make mc`, `make rc` and `make ripple` take JOBS=N for the cores of signoff, and each writes run-info.txt into its run folder with the make command, the commit and the dates. `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from the runs of `make signoff`, `make mc`, `make rc`, `make ripple` and `make crossings` in build/, and it does not start them. It fails and names the run when one is missing. The committed doc/datasheet.md is a record of named runs that CI does not repeat, because their inputs are large run folders that are not committed, and the datasheet says so in its first lines. `make datasheet NO_CROSSINGS=1` writes it without the crossings run, and it then says that the crossings were not run. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
+`make sizing` prints the sizing study of the sink DAC, then of the output stage, of the bottom switches' gate rail and of the code switches' quiet rail. It exits with an error, because the rail's sag check (56.5 mV at ff_hot_high against the plan's 50 mV) fails, as gimstimlib/sizing/README.md explains. `make mc` runs the DNL and charge benches through `signoff sim` on 200 mismatch samples at tt and 50 at each of ss_hot_low, ff_cold_high, sf_cold_split and fs_cold_low, outside CI. It simulates the schematic, or the extracted layout with `make mc EXTRACTED=1`, and signoff prints each figure's spread and each row against it. `make rc` runs each channel bench once at tt on an extraction of stim_channel with wiring resistance, with ngspice's KLU solver, outside CI, and prints its figures beside those of the capacitance-only extraction that signs the channel off. `make ripple` runs the ripple bench through `signoff sim` at tt, at the four corners of `make mc` and at fs_cold_high and ff_hot_high, where the supply steps are worst, outside CI, because one run takes about a minute of CPU. `make crossings` runs the DNL, bridge, compliance, quiescent, charge, supply and residual benches through `signoff sim` at the 26 corners of signoff/crossings.toml that the locked limits do not hold (the split supplies, and ss and ff with res and cap both low and both high), outside CI, and writes doc/crossings.md, which sets each row's worst crossing beside its worst locked corner from the last `make` in the same tree. `make views` writes the channel's xschem symbol and testbench again, netlists the testbench with xschem in batch mode, writes the LEF abstract from the layout and compiles the behavioural model views/stim_channel.va with OpenVAF, all into build/views/. `make` and `make test` run it first, because every simulation of signoff loads the compiled model, and the sign-off's rebuilt check holds the committed LEF equal to the new one. `make signoff`, `make mc`, `make rc` and `make ripple` take JOBS=N for the cores of signoff, and each writes run-info.txt into its run folder with the make command, the commit and the dates. `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from the runs of `make signoff`, `make mc`, `make rc`, `make ripple` and `make crossings` in build/, and it does not start them. It fails and names the run when one is missing. The committed doc/datasheet.md is a record of named runs that CI does not repeat, because their inputs are large run folders that are not committed, and the datasheet says so in its first lines. `make datasheet NO_CROSSINGS=1` writes it without the crossings run, and it then says that the crossings were not run. `make rtl-test` runs only the sequencer's Icarus testbenches. `.ci/run` runs both commands on a clean tree and prints signoff/pending.
 
 ## Tools
 

@@ -10,7 +10,7 @@ This datasheet is a record of the named runs below, written from their output fo
 | Monte Carlo | `make mc JOBS=2` | 43699b1 | from 2026-12-21 13:53 UTC to 2026-12-21 14:22 UTC | build/mc |
 | Wiring resistance | `make rc` | 43699b1 | finished 2026-12-21 14:01 UTC | build/rc |
 | Supply ripple | `make ripple JOBS=1` | 43699b1 | finished 2026-12-21 14:06 UTC | build/ripple |
-| Crossings | crossings not run |  |  |  |
+| Crossings | `make crossings JOBS=3` | 9b6f4d2 | started 2026-12-21 13:55 UTC | build/crossings |
 
 The signoff run ended with SIGNOFF PASS, with these checks.
 
@@ -358,7 +358,34 @@ Made by `make ripple JOBS=1` at 43699b1, finished 2026-12-21 14:06 UTC, in build
 
 ## Crossings
 
-Crossings not run. This datasheet was written with --no-crossings, without the run of `make crossings`, so it gives no figure at the corners that the lock does not hold.
+The crossings study runs the channel's benches at corners that the lock does not hold. Each row's worst over the crossings stands beside its worst over the locked corners, and doc/crossings.md gives every figure.
+
+| Row | Limit | Worst of the crossings | Crossing | Worst of the lock | Corner | Crossings against the limit | Unit |
+|---|---|---|---|---|---|---|---|
+| dnl_max | at most 0.5 | 0.0016531 | fs_cold_split18hi | 0.002061 | fs_cold_low | met | LSB |
+| dnl_min | at least -0.5 | -0.0014922 | fs_cold_split18hi | -0.001752 | fs_cold_low | met | LSB |
+| charge_mismatch | at most 1 | 0.0018788 | fs_hot_split18lo | 0.0020031 | fs_hot_low | met | % |
+| fs_droop | at most 1 | 0.22637 | fs_hot_split18lo | 0.21369 | fs_hot_high | met | % |
+| supply_step | at most 0.5 | 0.0701 | ff_cold_high_rescap_low | 0.0699 | ff_cold_high | met | LSB |
+| quiescent | at most 20 | 13.354 | ff_cold_high_rescap_high | 13.354 | ff_cold_high | met | uA |
+| inl_max | at most 0.5 | 0.0015498 | fs_cold_split18hi | 0.0019322 | fs_cold_low | met | LSB |
+| inl_min | at least -0.5 | -0.0015498 | fs_cold_split18hi | -0.0019322 | fs_cold_low | met | LSB |
+| residual_3k7 | at most 5 | 0.0025038 | fs_hot_split18lo | 0.0028937 | fs_hot_low | met | mV |
+| residual_10k | at most 5 | 0.077098 | fs_hot_split18hi | 0.081332 | fs_hot_low | met | mV |
+| dac_model | at least -0.5, at most 0.5 | 0.093066 | fs_cold_split18hi | 0.10947 | fs_cold_low | met | LSB |
+| bridge_drop | at most 50 | 39.43 | ss_hot_split18lo | 40.669 | ss_hot_high | met | mV |
+| bridge_on_cathodic | at most 100 | 5.1848 | ss_hot_low_rescap_high | 5.1835 | ss_hot_low | met | ns |
+| bridge_off_cathodic | at most 100 | 2.3022 | ss_hot_split18lo | 2.212 | fs_cold_split | met | ns |
+| bridge_on_anodic | at most 100 | 5.2 | ss_hot_low_rescap_low | 5.1989 | ss_hot_low | met | ns |
+| bridge_off_anodic | at most 100 | 2.2652 | ss_hot_split18lo | 2.1735 | fs_cold_split | met | ns |
+| bridge_on_skew | at least -20, at most 20 | 0.038426 | ff_cold_split18lo | -0.048857 | fs_hot_low | met | ns |
+| sink_top | at most 3.5 | 3.1726 | ff_hot_split18lo | 3.0929 | ff_hot_high | met | V |
+| supply_step_vdd18 | at most 0.05 | 0.0088 | sf_cold_split18hi | 0.0088 | sf_cold_high | met | LSB |
+| charge_crosscheck | at most 0.005 | 0.002079 | ff_hot_split18lo | 0.002149 | fs_hot_high | met | % |
+| mismatch_10k | at most 1 | 0.024094 | fs_hot_split18hi | 0.026718 | fs_hot_low | met | % |
+| charge_crosscheck_10k | at most 0.005 | 0.001653 | ff_hot_split18lo | 0.001574 | ff_hot_high | met | % |
+
+Made by `make crossings JOBS=3` at 9b6f4d2, started 2026-12-21 13:55 UTC, in build/crossings.
 
 ## Area
 
@@ -387,8 +414,6 @@ Every row of signoff/pending, quoted, is an item that is not met or not built ye
 
 | Item | Reason |
 |---|---|
-| `release:study:crossings` | slow-cold, fast-hot-low and passive crossings not run yet |
-| `release:doc:datasheet` | datasheet not written yet |
 | `phase2:cell:cap_dac` | cap_mim_m3_1 unit-capacitor DAC not drawn yet |
 | `phase2:cell:strongarm` | StrongARM comparator not drawn yet |
 | `phase2:rtl:sar_logic` | SAR logic not written yet |
