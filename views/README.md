@@ -1,16 +1,17 @@
 # Views of stim_channel
 
-This folder holds views of the channel cell for tools other than the sign-off flow. Each view is written by a generator from the same sources as the cell's netlist, and the generated files are committed so that you can use them without building.
+This folder holds views of the channel cell for tools other than the sign-off flow. Each view but the behavioural model, which is written by hand, is written by a generator from the same sources as the cell's netlist and layout, and the generated files are committed so that you can use them without building.
 
 | File | View | Generator |
 |---|---|---|
 | stim_channel.sym | xschem symbol of the channel | gimstimlib.views.symbol, from gimstimlib.netlists.CHANNEL_PORTS |
 | tb_stim_channel.sch | xschem testbench that places the symbol and drives one cathodic phase | gimstimlib.views.testbench |
 | stim_channel.lef | LEF abstract of the signed-off layout | gimstimlib.views.lef, from build/gds/stim_channel.gds |
+| stim_channel.va | Behavioural Verilog-A model of the channel | written by hand, compiled by OpenVAF into build/views/stim_channel.osdi |
 
 ## Rebuilding
 
-Run `make views`. It writes the symbol and the testbench again, netlists the testbench with xschem in batch mode into build/views/, and writes the LEF abstract from the layout into build/views/, where signoff's rebuilt check compares it with the committed file. The netlist is build/views/tb_stim_channel.spice, and build/views/tb_stim_channel_tt.sp is a deck that adds the kit's models at tt, 27 C and the schematics in build/netlists/, so you need `make netlists` before you run it. tests/test_views_symbol.py builds the same deck in a temporary folder and runs it through gimstimlib.spice.run, which sets ngspice's hsa compatibility mode and one thread, as for every bench of the project. Do not edit the generated files, because `make views` overwrites them and tests/test_views_symbol.py requires them to match their generators byte for byte.
+Run `make views`. It writes the symbol and the testbench again, netlists the testbench with xschem in batch mode into build/views/, writes the LEF abstract from the layout into build/views/, where signoff's rebuilt check compares it with the committed file, and compiles the model into build/views/stim_channel.osdi. The netlist is build/views/tb_stim_channel.spice, and build/views/tb_stim_channel_tt.sp is a deck that adds the kit's models at tt, 27 C and the schematics in build/netlists/, so you need `make netlists` before you run it. tests/test_views_symbol.py builds the same deck in a temporary folder and runs it through gimstimlib.spice.run, which sets ngspice's hsa compatibility mode and one thread, as for every bench of the project. Do not edit the generated files, because `make views` overwrites them and tests/test_views_symbol.py requires them to match their generators byte for byte.
 
 ## Symbol
 
@@ -94,3 +95,11 @@ Magic's `lef write -hide` would cover the cell with one obstruction per layer, b
 | signoff rebuilt | views/stim_channel.lef equals build/views/stim_channel.lef |
 | Generator | Outline within 0.01 um of the GDS, pins equal to the ports with their direction and use, each pin inside the metal that carries its net's label, no drawn metal of li1 to met5 left uncovered |
 | tests/test_views_lef.py | The same on the committed file, that the generator writes it again byte for byte, and that a garbled or truncated LEF fails the reader |
+
+## Behavioural model
+
+stim_channel.va models the channel for system simulation, with the subcircuit's ports in order. The sink current is the code times an LSB of 8.008 uA (the DNL bench at tt), scaled by the reference current, with the output conductance and the sink floor of the compliance bench at tt. Each bridge switch is a resistance that closes a fixed time after its enable crosses half of vdd18. The model leaves out mismatch, corners, supply steps and impact ionisation, and its header says so. Each parameter's comment names the run that set it.
+
+`make views` compiles it with OpenVAF, and signoff loads the compiled file through [spice] osdi. The model bench (benches/model.sp) runs the model beside the extracted channel at tt, ss_hot_low and ff_cold_high. Its own rows hold the phase charge within 0.5 %, the current at codes 1, 31, 32 and 63 within 0.25 LSB and the electrode voltage at the end of each phase within 10 mV.
+
+The switch resistances default to the bridge bench's, measured on hbridge extracted with its wiring resistance, which is what you get in silicon. The channel that signoff simulates holds capacitance only, so the model bench sets that netlist's own resistances, 50.90 ohm on the top path and 40.65 ohm on the bottom path, on its instance. Note that the model's off-delay is 4.6 ns where the bridge bench reads 1.8 ns.
