@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, the findings of the review of the channel assembly and the channel benches, the findings of the review of the design steps and the hand-over views that have been built, and what the channel benches found themselves. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
+This table follows the findings of the design review of the channel plan, the cases of the second review of the plan, the findings of the review of the bridge, sequencer and rule-check sections, the findings of the review of the channel assembly and the channel benches, the findings of the review of the design steps and the hand-over views that have been built, what the channel benches found themselves, and a finding on the datasheet. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part that will carry the fix is not built yet, the row names that part and its row in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -215,3 +215,22 @@ Findings of the channel benches
      - sink_dac holds vcasc with a 4.7 pF MOS capacitor (nfet_g5v0d10v5, 70 um by 8 um, 3 fingers) right of the mirror array, inside the cell's outline. Ideal capacitors of 2 pF, 4 pF and 6 pF were tried first in copies of the runs at four corners, outside signoff. 4 pF left 0.22 LSB at the cold corners.
      - The supply bench at all 23 corners, see row 1. At tt vcasc now rises 2 mV and the mirror gate 0.2 mV under the 100 ns step (probed in a copy of the tt run), and the step reads 0.149 LSB. With the bottom switches' gate rail (row 16) the sink node stays behind the closed bottom switch, and the 100 ns steps read at most 0.070 LSB (ff_cold_high) in the ``signoff run`` at aef52af. Three more ways to lower the bias's impedance against vdd5 were tried as ideal elements on the schematic at tt, ff_cold_high, ff_hot_low and fs_cold_high (``signoff sim --schematic``, before the quiet rail). A second 4.7 pF on vcasc cut the 100 ns steps by 26 % to 39 % (0.065 to 0.040 LSB at ff_cold_high) and the fast ones by 7 %. 2 pF from the p-channel leg's gate to vdd5 cut the 100 ns steps by 4 % to 27 %. 10 pF on the mirror gate cut them by 10 % to 30 % and raised the vdd18 steps by 8 % to 9 %. None was drawn, because the steps already meet the 0.1 LSB target of step_dev_lsb.
 
+Findings on the datasheet
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - Supply order unstated
+     - major
+     - vdd5 up without vdd18 lifts vcasc to vdd5 and puts most of it across xsref and xrs.
+     - The datasheet requires vdd18 first, with a 60 us lead.
+     - tests/test_datasheet.py checks the text. No bench powers up.

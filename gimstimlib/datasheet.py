@@ -31,6 +31,15 @@ RC_LEFT_OUT = ["cpu_s"]
 RIPPLE_FIGURES = ["ripple_vdd5_100khz_lsb", "ripple_vdd5_1mhz_lsb", "ripple_vdd5_10mhz_lsb",
                   "ripple_vdd18_100khz_lsb", "ripple_vdd18_1mhz_lsb", "ripple_vdd18_10mhz_lsb", "ripple_lsb"]
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
+
+# Supply order, fixed text of the operating conditions
+SUPPLY_ORDER = ("vdd18 must be within its range before vdd5 starts to rise, and must stay there until vdd5 has "
+                "fallen. While vdd18 is absent the cascode bias vcasc rises to vdd5, and the 1.8 V switches of "
+                "sink_dac's reference and replica stacks (xsref, xrs) see most of vdd5. Give vdd18 a lead of at "
+                "least 60 us, so that the quiet rail vq18, which gates xsref and xrs through a filter whose time "
+                "constant is up to 8.21 us (ss_hot_low, in the sizing study's quiet-rail run), is within 1 % of "
+                "vdd18 before vdd5 rises.")
+
 CODES = 64
 FULL_SCALE_CODE = 63
 LOADS = {"3k7": 3.7e3, "10k": 10e3}
@@ -936,8 +945,10 @@ def write_markdown(inputs, plots, link_folder):
               f"({config.limits_path.as_posix()}), unless it names fewer: the processes {', '.join(processes)}, "
               f"the temperatures {', '.join(f'{t:g}' for t in temps)} C, vdd18 from "
               f"{min(c.vdd18 for c in config.corners):g} V to {max(c.vdd18 for c in config.corners):g} V and vdd5 "
-              f"from {min(c.vdd5 for c in config.corners):g} V to {max(c.vdd5 for c in config.corners):g} V. In the "
-              "kit's sections fs is the slow nfet with the fast pfet. The rows over mismatch samples run at tt.", ""]
+              f"from {min(c.vdd5 for c in config.corners):g} V to {max(c.vdd5 for c in config.corners):g} V. "
+              + SUPPLY_ORDER, "",
+              "In the kit's sections fs is the slow nfet with the fast pfet. The rows over mismatch samples run at tt.",
+              ""]
     lines += markdown_table(["Corner", "Process", "Temperature (C)", "vdd18 (V)", "vdd5 (V)"],
                             [(c.name, c.process, f"{c.temp:g}", f"{c.vdd18:g}", f"{c.vdd5:g}") for c in config.corners])
     lines += [""]

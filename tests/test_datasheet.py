@@ -246,6 +246,24 @@ def test_garbled_run_record_fails(tmp_path):
         runinfo.read(tmp_path)
 
 
+def operating_conditions(text):
+    """The first paragraph of the section Operating conditions."""
+    assert text.count("## Operating conditions\n\n") == 1
+    return text.split("## Operating conditions\n\n")[1].split("\n\n")[0]
+
+
+def test_case_states_the_supply_order_after_the_ranges(case):
+    assert generate(case).returncode == 0
+    paragraph = operating_conditions((case / "doc" / "datasheet.md").read_text())
+    print(paragraph)
+    assert "vdd5 from" in paragraph
+    assert paragraph.endswith(" V. " + datasheet.SUPPLY_ORDER)
+
+
+def test_committed_datasheet_states_the_supply_order_after_the_ranges():
+    paragraph = operating_conditions((ROOT / "doc" / "datasheet.md").read_text())
+    assert paragraph.endswith("vdd5 from 4.5 V to 5.5 V. " + datasheet.SUPPLY_ORDER)
+
 
 def test_committed_datasheet_names_its_runs_and_links_small_plots():
     path = ROOT / "doc" / "datasheet.md"

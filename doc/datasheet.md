@@ -57,7 +57,9 @@ The pins are the subcircuit's ports in order, as the symbol numbers them. The lo
 
 ## Operating conditions
 
-Every row holds at the 23 corners of the locked limits (signoff/stim_channel.limits.toml), unless it names fewer: the processes tt, ss, ff, sf, fs, the temperatures -40, 27, 85 C, vdd18 from 1.62 V to 1.98 V and vdd5 from 4.5 V to 5.5 V. In the kit's sections fs is the slow nfet with the fast pfet. The rows over mismatch samples run at tt.
+Every row holds at the 23 corners of the locked limits (signoff/stim_channel.limits.toml), unless it names fewer: the processes tt, ss, ff, sf, fs, the temperatures -40, 27, 85 C, vdd18 from 1.62 V to 1.98 V and vdd5 from 4.5 V to 5.5 V. vdd18 must be within its range before vdd5 starts to rise, and must stay there until vdd5 has fallen. While vdd18 is absent the cascode bias vcasc rises to vdd5, and the 1.8 V switches of sink_dac's reference and replica stacks (xsref, xrs) see most of vdd5. Give vdd18 a lead of at least 60 us, so that the quiet rail vq18, which gates xsref and xrs through a filter whose time constant is up to 8.21 us (ss_hot_low, in the sizing study's quiet-rail run), is within 1 % of vdd18 before vdd5 rises.
+
+In the kit's sections fs is the slow nfet with the fast pfet. The rows over mismatch samples run at tt.
 
 | Corner | Process | Temperature (C) | vdd18 (V) | vdd5 (V) |
 |---|---|---|---|---|
