@@ -1,5 +1,6 @@
 # Datasheet generator
 
+import importlib.util
 import re
 import shutil
 import struct
@@ -13,16 +14,19 @@ from gimstimlib import datasheet, runinfo
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
-RUNS = ["signoff", "mc", "rc", "ripple", "crossings"]
+CONFIGURATION = ["config.toml", "limits.toml", "pending"]
 PLOTS = ["dnl.png", "inl.png", "compliance.png", "pulse_3k7.png", "pulse_10k.png", "supply_steps.png", "residual.png"]
+
+# Load the case generator
+SPEC = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(make_cases)
 
 
 @pytest.fixture
 def case(tmp_path):
-    """A copy of the case runs that a test may change."""
-    for name in RUNS:
-        shutil.copytree(CASES / name, tmp_path / name)
-    shutil.copy(CASES / "crossings.md", tmp_path / "crossings.md")
+    """The case runs, written by make_cases, which a test may change."""
+    make_cases.write_runs(tmp_path)
     return tmp_path
 
 
@@ -58,6 +62,13 @@ def png_size(path):
     return struct.unpack(">II", header[16:24])
 
 
+def test_committed_configuration_is_the_generator_output(tmp_path):
+    make_cases.write_configuration(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == CONFIGURATION
+    for name in CONFIGURATION:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
 def test_case_writes_the_datasheet(case):
     result = generate(case)
     assert result.returncode == 0
@@ -74,7 +85,7 @@ def test_each_table_row_appears_with_its_worst(case):
     assert generate(case).returncode == 0
     text = (case / "doc" / "datasheet.md").read_text()
     config = datasheet.read_config(CASES / "config.toml", ROOT)
-    for line in table_lines(CASES / "signoff" / "spec" / "table.md"):
+    for line in table_lines(case / "signoff" / "spec" / "table.md"):
         row = next(row for row in config.rows if row.about == line["Row"])
         cells = datasheet_row(text, row.name)
         print(row.name, cells[3:5], "against", line["Worst"], line["Where"])

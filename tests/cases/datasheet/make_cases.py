@@ -1,10 +1,11 @@
 # Datasheet cases
-# Generated the files of this folder: a trimmed configuration, a signoff run
-# folder with its values.csv and table.md, and tiny runs of make mc, make rc,
-# make ripple and make crossings. Run it again to write them anew.
+# Writes the trimmed configuration, limits and pending list of this folder.
+# Run it again to write them anew. The case runs (a signoff run folder with
+# its values.csv and table.md, and tiny runs of make mc, make rc, make ripple
+# and make crossings) hold run.log and post.log files, which the repository
+# does not keep, so the tests' fixture writes them with write_runs.
 
 import json
-import shutil
 import sys
 from pathlib import Path
 
@@ -349,19 +350,26 @@ def write_crossings(root):
     (root / "crossings.md").write_text("# Crossings study\n\nA trimmed report of the datasheet cases.\n")
 
 
-def main():
-    root = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
-    for name in ("signoff", "mc", "rc", "ripple", "crossings"):
-        shutil.rmtree(root / name, ignore_errors=True)
-    (root / "limits.toml").write_text(LIMITS)
-    (root / "config.toml").write_text(CONFIG)
-    (root / "pending").write_text(PENDING)
+def write_runs(root):
+    """The case runs of make signoff, mc, rc, ripple and crossings in root."""
     write_signoff(root)
     write_mc(root)
     write_rc(root)
     write_ripple(root)
     write_crossings(root)
-    print(f"make_cases: wrote the datasheet cases in {root}")
+
+
+def write_configuration(root):
+    """The trimmed configuration, limits and pending list in root."""
+    (root / "limits.toml").write_text(LIMITS)
+    (root / "config.toml").write_text(CONFIG)
+    (root / "pending").write_text(PENDING)
+
+
+def main():
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    write_configuration(root)
+    print(f"make_cases: wrote the datasheet configuration in {root}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,0 @@
-# Crossings study
-
-A trimmed report of the datasheet cases.
